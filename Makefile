@@ -1,0 +1,51 @@
+# Every step runs with HOME inside build/, so nothing depends on the user's files.
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+BUILD := build
+HOME := $(abspath $(BUILD))/home
+export PDK_ROOT PDK HOME
+
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS := test_via_stack test_mos test_common_centroid_pair test_cross_coupled_latch \
+         test_ptap_ring test_nwell_ring
+PRIMITIVES := $(wildcard magic/*.tcl magic/primitives/*.tcl magic/cells/*.tcl)
+
+.PHONY: all layouts netlists benches test signoff clean
+
+all: layouts netlists benches signoff
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+# LAYOUTS
+layouts: $(CELLS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: $(PRIMITIVES) | $(HOME)/.xschem
+	mkdir -p $(BUILD)/log
+	SHIPRIM_CELL=$* SHIPRIM_OUT=$(BUILD) $(MAGIC) magic/build.tcl > $(BUILD)/log/$*.magic.log 2>&1 \
+		|| { cat $(BUILD)/log/$*.magic.log; exit 1; }
+	test -s $@
+
+# NETLISTS
+netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+$(BUILD)/netlist/%.spice: netlist/test_cells.tcl magic/cells/test_cells.tcl | $(HOME)/.xschem
+	tclsh netlist/test_cells.tcl $(BUILD)/netlist
+	test -s $@
+
+# BENCHES
+# No bench belongs to a primitive; the comparator brings the first.
+benches:
+
+# TESTS
+test: | $(HOME)/.xschem
+	$(MAGIC) tests/all.tcl
+
+# SIGNOFF
+signoff: layouts netlists benches
+	signoff run signoff/dldo.toml
+
+clean:
+	rm -rf $(BUILD)
