@@ -39,11 +39,7 @@ proc draw_test_cell {spec} {
     }
     if {[dict exists $spec ring]} {
         set ring [lassign [dict get $spec ring] kind]
-        set clearance [dict get $ring -clearance]
-        lassign [dict get $result bbox] x0 y0 x1 y1
-        shiprim::$kind -x [expr {$x0 - $clearance}] -y [expr {$y0 - $clearance}] \
-            -width [expr {$x1 - $x0 + 2 * $clearance}] -height [expr {$y1 - $y0 + 2 * $clearance}] \
-            -ring [dict get $ring -ring] -net $body
+        shiprim::$kind -around [dict get $result bbox] {*}$ring -net $body
     }
     return $result
 }

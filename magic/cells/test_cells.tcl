@@ -41,14 +41,14 @@ set test_cells {
         primitive mos
         args {-type nmos -w 1.0 -l 0.13 -nf 2 -dummies 1 -gate G -source S -drain D}
         body VSS
-        ring {ptap_ring -ring 0.4 -clearance 0.6}
+        ring {ptap_ring -ring 0.4}
         ports {D G S VSS}
     }
     test_nwell_ring {
         primitive mos
         args {-type pmos -w 1.0 -l 0.13 -nf 2 -dummies 1 -gate G -source S -drain D}
         body VIN
-        ring {nwell_ring -ring 0.4 -clearance 0.6}
+        ring {nwell_ring -ring 0.4}
         ports {D G S VIN}
     }
 }

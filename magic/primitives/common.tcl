@@ -48,6 +48,8 @@ proc shiprim::snap_position {value} {
 #   count     whole number, extra gives the least value
 #   choice    one of the words in extra
 #   net       a net name for labels
+#   rect      four positions x0 y0 x1 y1 with x1 > x0 and y1 > y0
+# An optional parameter whose default is empty stays empty when not given.
 # Every parameter is checked before anything is painted.
 
 proc shiprim::parse {procname spec arglist} {
@@ -78,6 +80,9 @@ proc shiprim::parse {procname spec arglist} {
             set value [dict get $given $key]
         } elseif {$required} {
             error "$procname: missing parameter $key"
+        } elseif {$default eq ""} {
+            dict set result $name ""
+            continue
         } else {
             set value $default
         }
@@ -133,6 +138,20 @@ proc shiprim::check_value {procname key kind value extra} {
                 error "$procname: parameter $key '$value' is not one of [join $extra {, }]"
             }
             return $value
+        }
+        rect {
+            if {[llength $value] != 4} {
+                error "$procname: parameter $key '$value' is not four numbers x0 y0 x1 y1"
+            }
+            set drawn {}
+            foreach v $value {
+                lappend drawn [check_value $procname $key position $v {}]
+            }
+            lassign $drawn x0 y0 x1 y1
+            if {$x1 <= $x0 || $y1 <= $y0} {
+                error "$procname: parameter $key '$value' has no area"
+            }
+            return $drawn
         }
         net {
             if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {

@@ -1,27 +1,58 @@
 # A guard ring is a closed frame of tap diffusion around an opening, with
-# contacts along all four sides and a Metal1 frame over them. The side
-# contact rows stop short of the top and bottom rows by the contact space,
-# so no two cuts of different rows come closer than Cnt.b at a corner.
+# contacts along all four sides and a Metal1 frame over them. The caller
+# gives either the opening or, with -around, the bounding box of the group
+# it guards; the opening then keeps ring_clearance from that box, which
+# clears pSD.j to an NFET gate, Act.b to diffusion and M1.b to metal.
 
 namespace eval shiprim {
     variable ring_spec {
-        {x position 1 {} {}}
-        {y position 1 {} {}}
-        {width size 1 {} {}}
-        {height size 1 {} {}}
+        {x position 0 {} {}}
+        {y position 0 {} {}}
+        {width size 0 {} {}}
+        {height size 0 {} {}}
+        {around rect 0 {} {}}
         {ring size 0 0.4 {}}
     }
+}
+
+proc shiprim::ring_clearance {} {
+    return [expr {max([rule_nm pSD_j], [rule_nm Act_b], [rule_nm M1_b])}]
+}
+
+proc shiprim::ring_opening {procname p} {
+    set box [dict get $p around]
+    set sides [list [dict get $p x] [dict get $p y] [dict get $p width] [dict get $p height]]
+    if {$box ne ""} {
+        if {[lsearch -not -exact $sides ""] >= 0} {
+            error "$procname: give either -around or -x -y -width -height, not both"
+        }
+        set c [ring_clearance]
+        lassign $box x0 y0 x1 y1
+        dict set p x [expr {$x0 - $c}]
+        dict set p y [expr {$y0 - $c}]
+        dict set p width [expr {$x1 - $x0 + 2 * $c}]
+        dict set p height [expr {$y1 - $y0 + 2 * $c}]
+        return $p
+    }
+    foreach key {x y width height} value $sides {
+        if {$value eq ""} {
+            error "$procname: missing parameter -$key (or give -around)"
+        }
+    }
+    return $p
 }
 
 proc shiprim::ptap_ring {args} {
     variable ring_spec
     set p [parse shiprim::ptap_ring [concat $ring_spec {{net net 0 VSS {}}}] $args]
+    set p [ring_opening shiprim::ptap_ring $p]
     return [draw_ring shiprim::ptap_ring psd psc $p]
 }
 
 proc shiprim::nwell_ring {args} {
     variable ring_spec
     set p [parse shiprim::nwell_ring [concat $ring_spec {{net net 0 VIN {}}}] $args]
+    set p [ring_opening shiprim::nwell_ring $p]
     return [draw_ring shiprim::nwell_ring nsd nsc $p]
 }
 
