@@ -29,11 +29,12 @@ $(BUILD)/gds/%.gds: $(PRIMITIVES) | $(HOME)/.xschem
 	test -s $@
 
 # NETLISTS
-netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+netlists: $(NETLISTS)
 
-$(BUILD)/netlist/%.spice: netlist/test_cells.tcl magic/cells/test_cells.tcl | $(HOME)/.xschem
+$(NETLISTS) &: netlist/test_cells.tcl magic/cells/test_cells.tcl | $(HOME)/.xschem
 	tclsh netlist/test_cells.tcl $(BUILD)/netlist
-	test -s $@
+	for f in $(NETLISTS); do test -s $$f || exit 1; done
 
 # BENCHES
 # No bench belongs to a primitive; the comparator brings the first.

@@ -25,9 +25,15 @@ proc shiprim::grid_nm {} {
 }
 
 # Round up to the grid, so that a drawn size never falls below the asked size.
+# Sizes are counted in picometres first, so that a value such as 2.024,
+# held in binary as a shade under or over, does not move by a grid step.
 proc shiprim::snap_size {value} {
     set g [grid_nm]
-    set thousandths [expr {round($value * 1000000.0)}]
+    set exact [expr {$value * 1000000.0}]
+    set thousandths [expr {round($exact)}]
+    if {abs($exact - $thousandths) > 1e-3} {
+        set thousandths [expr {int(ceil($exact))}]
+    }
     set step [expr {$g * 1000}]
     set up [expr {(($thousandths + $step - 1) / $step) * $step}]
     return [expr {$up / 1000}]
@@ -92,11 +98,16 @@ proc shiprim::parse {procname spec arglist} {
     return $result
 }
 
+# Inf, NaN and lengths beyond a metre count as no number.
+proc shiprim::is_length {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e6}
+}
+
 proc shiprim::check_value {procname key kind value extra} {
     variable snapped
     switch -- $kind {
         size {
-            if {![string is double -strict $value]} {
+            if {![is_length $value]} {
                 error "$procname: parameter $key '$value' is not a number"
             }
             if {$value <= 0} {
@@ -112,7 +123,7 @@ proc shiprim::check_value {procname key kind value extra} {
             return $drawn
         }
         position {
-            if {![string is double -strict $value]} {
+            if {![is_length $value]} {
                 error "$procname: parameter $key '$value' is not a number"
             }
             set drawn [snap_position $value]

@@ -70,7 +70,7 @@ proc shiprim::common_centroid_pair {args} {
         error "shiprim::common_centroid_pair: parameter -units must be even, got $units"
     }
     if {[llength [lsort -unique [list $gate_a $gate_b $drain_a $drain_b $source]]] != 5} {
-        error "shiprim::common_centroid_pair: the five nets must all differ"
+        error "shiprim::common_centroid_pair: parameters -gate_a, -gate_b, -drain_a, -drain_b and -source must name five different nets"
     }
     set order [centroid_order $units $sense]
     set gates {}

@@ -62,9 +62,9 @@ proc shiprim::draw_ring {procname tap contact p} {
     set encl [rule_nm Cnt_c]
     set gap [rule_nm Cnt_b]
     at_least $procname -ring $ring [expr {[rule_nm Cnt_a] + 2 * $encl}] "one contact across the ring"
-    set least_side [expr {2 * [rule_nm Cnt_a] + $gap}]
-    at_least $procname -width $width $least_side "room for the side contacts"
-    at_least $procname -height $height $least_side "room for the side contacts"
+    set least_side [expr {[rule_nm Cnt_a] + 2 * ($gap - $encl)}]
+    at_least $procname -width $width $least_side "one contact in each side row"
+    at_least $procname -height $height $least_side "one contact in each side row"
 
     set x0 [expr {$x - $ring}]
     set y0 [expr {$y - $ring}]

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of the regulator was read by three reviewers, each looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. The table below keeps each finding in our words with the test or run that covers it. A finding whose part is not built yet names the part, and that part's row stays in ``signoff/pending`` until the covering run exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - DR1
+     - With 1.3 ns from sampling to the segment change, three loop models gave 33 mV to 42 mV of ripple at 5 mA even with 2 ns to 4 ns of lead.
+     - high
+     - A loop delay budget of 0.5 ns from the P[k] edge to half the segment current change, a comparator row of 0.6 ns at 1 mV, and the lead taken from the segment count.
+     - The loop study's delay sweep from 0 to 1.5 ns (open:study:loop), the slice bench row slice_delay_5mv (open:cell:slice) and the extracted ripple bench at ss_hot (open:cell:dldo). None is built yet.
+   * - DR2
+     - VGON decoupled to VSS lets a 10 ns VIN step move every segment's gate-source voltage, so VOUT leaves the 100 mV window within about 30 ns.
+     - high
+     - VGON decoupling between VIN and VGON, an OTA output range of 0.15 V to 0.70 V, recovery within 100 ns, and the OTA's current in the quiescent budget.
+     - The segbias bench with VIN steps at three corners (open:cell:segbias) and the line step bench probing VGON and one segment current (dldo:spec:line_step_deviation). Not built yet.
+   * - DR3
+     - An eight-flop ring with one inverted bit can lock at all zeros after an uneven reset release, and no comparator fires again.
+     - high
+     - A Johnson counter that corrects itself within one frame, RST_N synchronised by two flops onto one release net, and release held until the bias is ready.
+     - The start-up bench sweeping the release over one CLK period in 10 ps steps, and the phasegen bench from every start state (open:cell:phasegen). Not built yet.
+   * - DR4
+     - No budget held the mean output, and a passive lead multiplies each comparator offset by (R1 + R2)/R2. One sample of 40 reached +31 mV at 0.5 mA.
+     - high
+     - A DC budget of 30 mV at 3 sigma at VOUT, a lead with unity DC gain, the row mean_output_0p5ma and the 40-sample release run at 0.5, 5 and 10 mA.
+     - The loop study's Monte Carlo (open:study:loop), the rows mean_output_0p5ma and mean_output_mc, and the dldo_mc rows (open:run:mc40). Not built yet.
+   * - DR5
+     - A 300 uA quiescent budget did not add up once eight flops at 800 MHz and the CLK pin were counted.
+     - medium
+     - An itemised budget of 245 uA with a four-flop Johnson counter, a replica that carries IBIAS, and efficiency_1ma left as a stretch row.
+     - The phasegen bench of VIN and CLK current (open:cell:phasegen) and the efficiency bench split by sub-block (dldo:spec:efficiency_10ma). Not built yet.
+   * - DR6
+     - The limit cycle drifts over hundreds of nanoseconds, so a 150 ns window read 27.8 mV where 2.2 us read 32.7 mV.
+     - medium
+     - A ripple window of at least two periods of the slowest limit cycle, the largest peak to peak over the settled window, and each short bench held against a 2 us run at every corner.
+     - The loop study sets the window (open:study:loop); the short against long comparison comes with the ripple bench (open:cell:dldo). Not built yet.
+   * - DR7
+     - CI time assumed an extraction slowdown near 1.25 without measuring it.
+     - high if the slowdown exceeds 1.4
+     - Measure the slowdown on the extracted comparator and slice first, and record each bench's wall time.
+     - The comparator's bench times on the schematic and on the extracted netlist (open:cell:comparator). The primitive cells have no bench; the wall time of their CI run is in the run record.
+   * - DR8
+     - The sizing sheet's acceptance, ngspice within 2x of I_seg T/(N C), cannot pass: the formula gives 1.9 mV where the loop models give 15 mV to 42 mV.
+     - medium
+     - Keep the formula and its test at three corners as a listed miss with the measured ratio, with the loop model's figure beside it.
+     - The sizing sheet's test (open:study:sizing_sheet). Not built yet.
+   * - DR9
+     - A 1.2% wider pass finger cannot be drawn on the 5 nm grid, and an off-grid size could be rounded down silently.
+     - medium
+     - Every finger of one segment at 2.025 um for the width fault, and every off-grid size rounded up and reported.
+     - The tests snap-w-reported, snap-w-printed, snap-w-drawn and snap-size-rounds-up in tests/snap.test, in make test. The width fault itself comes with the segment (open:fault:pass_width_past_tolerance).
+   * - DR10
+     - With RST_N low and a current-source load, VOUT has no DC path that lets it sit at 0 V, so the start-up operating point is wrong.
+     - low
+     - VOUT held at 0 V by an initial condition, the load started at the release, and the operating point solved with RST_N low.
+     - The start-up bench (dldo:spec:startup_settle). Not built yet.
+   * - DR11
+     - The shared VIN and VOUT rails carry 10 mA to 12 mA, not one segment's 2 mA, and 2 Ohm on them cuts an ss segment to about 1.33 mA.
+     - low
+     - 0.5 Ohm on each rail from pin to farthest segment and 1 Ohm for one segment's own wiring.
+     - The rail resistance from the extracted top level (open:cell:dldo). Not built yet.
+   * - DR12
+     - A kickback row at 10 kOhm and 2 pF limited the input pair to about 1.4 um2, which gives 4.6 mV offset sigma or more.
+     - medium
+     - VREF decoupling of 5 pF in the block and in the row's bench.
+     - The comparator bench row comparator_kickback and the offset Monte Carlo (open:cell:comparator). Not built yet.
+
+The reviewers did not check a real comparator, OTA or driver, kickback onto the shared sense node, OTA stability, electromigration, or the sf and fs corners.

@@ -1,0 +1,63 @@
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
+
+# Probes take the net at a strip's contact column in the middle of the
+# diffusion, and at a gate's contact pad below it.
+proc strip_net {result x} {
+    lassign [dict get $result diffusion] - y0 - y1
+    net_labels $x [expr {($y0 + $y1) / 2}] {ndc pdc}
+}
+
+proc pad_net {result x} {
+    net_labels $x [gate_pad_y $result] pc
+}
+
+proc between {x0 x1} {
+    expr {($x0 + $x1) / 2}
+}
+
+# ONE NET ACROSS THE STRAP
+
+test latch-out-p-drain-and-gates {out_p's drain strip and device B's gates are one net} -body {
+    fresh_cell
+    set r [shiprim::cross_coupled_latch -type nmos -w 1.0 -l 0.13 -nf 2 -dummies 0 \
+        -out_p P -out_n N -common C]
+    lassign [gate_centres $r] a1 a2 b1 b2
+    list [strip_net $r [between $a1 $a2]] [pad_net $r $b1] [pad_net $r $b2]
+} -result {P P P}
+
+test latch-out-n-drain-and-gates {out_n's drain strip and device A's gates are one net} -body {
+    fresh_cell
+    set r [shiprim::cross_coupled_latch -type nmos -w 1.0 -l 0.13 -nf 2 -dummies 0 \
+        -out_p P -out_n N -common C]
+    lassign [gate_centres $r] a1 a2 b1 b2
+    list [strip_net $r [between $b1 $b2]] [pad_net $r $a1] [pad_net $r $a2]
+} -result {N N N}
+
+test latch-strap-on-the-net {the out_p net runs through Metal3 to a poly contact} -body {
+    fresh_cell
+    set r [shiprim::cross_coupled_latch -type pmos -w 1.0 -l 0.13 -nf 2 -dummies 1]
+    lassign [gate_centres $r] - a1 a2
+    lassign [dict get $r diffusion] - y0 - y1
+    set layers [net_layers [between $a1 $a2] [expr {($y0 + $y1) / 2}] pdc]
+    list [expr {"metal3" in $layers}] [expr {"polycont" in $layers}]
+} -result {1 1}
+
+test latch-common-strip-apart {the shared strip is neither output} -body {
+    fresh_cell
+    set r [shiprim::cross_coupled_latch -type nmos -w 1.0 -l 0.13 -nf 2 -dummies 0 \
+        -out_p P -out_n N -common C]
+    lassign [gate_centres $r] - a2 b1
+    strip_net $r [between $a2 $b1]
+} -result C
+
+test latch-nf1-pmos {one finger each: end strips are the drains} -body {
+    fresh_cell
+    set r [shiprim::cross_coupled_latch -type pmos -w 1.0 -l 0.13 -nf 1 -dummies 1 \
+        -out_p P -out_n N -common C]
+    lassign [gate_centres $r] - a1 b1
+    set half [expr {($b1 - $a1) / 2}]
+    list [strip_net $r [expr {$a1 - $half}]] [pad_net $r $b1] \
+        [strip_net $r [expr {$b1 + $half}]] [pad_net $r $a1]
+} -result {P P N N}
+
+cleanupTests
