@@ -77,3 +77,38 @@ First review
      - The comparator bench row comparator_kickback and the offset Monte Carlo (open:cell:comparator). Not built yet.
 
 The reviewers did not check a real comparator, OTA or driver, kickback onto the shared sense node, OTA stability, electromigration, or the sf and fs corners.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases without simulation. We ran the shortest simulation that shows each of the first and third on the kit devices alone (``study/review/run.sh``, whose notes give every figure with the deck that printed it). No part they concern is built yet, so each case is a rule in the description of that part's pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - R1
+     - A replica of 40 um / 150 (0.27 um) sets the gate of all eight segments. Over 1000 mismatch samples it moves the segment current by 5.9% (tt) to 7.7% (ff) per sigma, so a -3 sigma part gives 1.27 mA at tt and 1.17 mA at ff, below the 1.4 mA that 10 mA needs. One full 2 um finger at 75 uA halves the spread but still gives 1.33 mA at ff, and its current alone exceeds the 60 uA of segbias.
+     - high
+     - Still open. The segment bias must hold every segment at 1.4 mA or more at -3 sigma, and its bench prints the segment current over mismatch.
+     - open:cell:segbias. Not built yet.
+   * - R2
+     - Bias-ready judged from a VGON window cannot tell ss (0.157 V) from a still settling ff. A release at ff with VGON near 0.2 V starts eight nearly full-on segments and overshoots far past 100 mV. The start-up bench always begins with the bias settled, so a wrong ready passes.
+     - high
+     - Take ready from the replica with IBIAS flowing and latch it until reset, and add a start-up run at each corner that releases RST_N with VGON starting at 0 V. Not simulated, since neither part exists.
+     - open:cell:segbias and dldo:spec:startup_settle. Not built yet.
+   * - R3
+     - Each turn-on pulls 32 fC to 40 fC of gate charge into VGON, and 42 fC to 51 fC with a kit inverter of 4 um devices as driver. Seven turn-ons in a frame lift VGON on 10 pF by 21 mV to 27 mV, or 28 mV to 34 mV with the driver, against the 10 mV budget. Holding 10 mV takes 29 pF to 35 pF, 19,300 um2 to 23,600 um2 of cap_cmim.
+     - high
+     - Still open. MIM alone cannot fit, so VGON needs denser decoupling, such as sg13_lv_pmos gate capacitance from VIN to VGON under the MIM, or less charge per turn-on.
+     - open:cell:segbias. Not built yet.
+   * - R4
+     - A short bench that agrees within 10% with its 2 us run can still pass a limit that the 2 us run fails, for example 28.5 mV short against 31 mV long on the 30 mV ripple row.
+     - medium
+     - Keep a short bench only where its 2 us run at every corner meets each limit itself as well as agreeing within 10%, and repeat the long runs on the extracted layout before each release.
+     - open:cell:dldo. Not built yet.

@@ -1,6 +1,6 @@
 # Segment bias mismatch and turn-on charge into VGON
 
-Every figure below is printed by `study/review/run.sh`, which runs the decks in this folder in their own folders under `build/study/review/` (4 jobs in parallel, one thread each, about 26 s in all) and prints `name = value` lines. Each table names its decks and the printed names. Budgets quoted (1.4 mA to 1.8 mA segment current, 10 mV VGON disturbance, 10 pF and 6,700 um2 of VGON decoupling, 60 uA for segbias, 20,000 um2 of area, 1.5 fF/um2 of cap_cmim, 6.2 /V of gm/I at ff) come from `shared/architecture.md`. Nothing of the regulator exists yet, so both cases simulate the kit devices alone with ideal sources around them.
+Every figure below is printed by `study/review/run.sh`, which runs the decks in this folder in their own folders under `build/study/review/` (4 jobs in parallel, one thread each, about 26 s in all) and prints `name = value` lines. Each table names its decks and the printed names. Budgets quoted (1.4 mA to 1.8 mA segment current, 10 mV VGON disturbance, 10 pF and 6,700 um2 of VGON decoupling, 60 uA for segbias, 20,000 um2 of area, 1.5 fF/um2 of cap_cmim, 6.2 /V of gm/I at ff) come from the shiprim architecture, sections Budgets and Loop dynamics. Nothing of the regulator exists yet, so both cases simulate the kit devices alone with ideal sources around them.
 
 ## Case 1: replica mismatch in segbias
 
