@@ -108,7 +108,7 @@ A second reading of the plan raised four cases without simulation. We ran the sh
      - Still open. MIM alone cannot fit, so VGON needs denser decoupling, such as sg13_lv_pmos gate capacitance from VIN to VGON under the MIM, or less charge per turn-on.
      - open:cell:segbias. Not built yet.
    * - R4
-     - A short bench that agrees within 10% with its 2 us run can still pass a limit that the 2 us run fails, for example 28.5 mV short against 31 mV long on the 30 mV ripple row.
+     - A short bench that agrees within 10% with its 2 us run can still pass a limit that the 2 us run fails. A short reading of 28.5 mV against a long one of 31 mV would pass the 30 mV ripple row.
      - medium
      - Keep a short bench only where its 2 us run at every corner meets each limit itself as well as agreeing within 10%, and repeat the long runs on the extracted layout before each release.
      - open:cell:dldo. Not built yet.
