@@ -103,8 +103,18 @@ proc shiprim::is_length {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < 1e6}
 }
 
-proc shiprim::check_value {procname key kind value extra} {
+proc shiprim::report_snap {procname key value drawn how} {
     variable snapped
+    if {abs($drawn - $value * 1000.0) > 1e-6} {
+        set um [format %.3f [expr {$drawn / 1000.0}]]
+        puts stdout [format "%s: %s %s um is off the %d nm grid, %s %s um" \
+            $procname $key $value [grid_nm] $how $um]
+        lappend snapped $key [list $value $um]
+    }
+    return $drawn
+}
+
+proc shiprim::check_value {procname key kind value extra} {
     switch -- $kind {
         size {
             if {![is_length $value]} {
@@ -113,27 +123,13 @@ proc shiprim::check_value {procname key kind value extra} {
             if {$value <= 0} {
                 error "$procname: parameter $key must be positive, got $value"
             }
-            set drawn [snap_size $value]
-            if {abs($drawn - $value * 1000.0) > 1e-6} {
-                set message [format "%s: %s %s um is off the %d nm grid, drawn as %.3f um" \
-                    $procname $key $value [grid_nm] [expr {$drawn / 1000.0}]]
-                puts stdout $message
-                lappend snapped $key [list $value [format %.3f [expr {$drawn / 1000.0}]]]
-            }
-            return $drawn
+            return [report_snap $procname $key $value [snap_size $value] "drawn as"]
         }
         position {
             if {![is_length $value]} {
                 error "$procname: parameter $key '$value' is not a number"
             }
-            set drawn [snap_position $value]
-            if {abs($drawn - $value * 1000.0) > 1e-6} {
-                set message [format "%s: %s %s um is off the %d nm grid, drawn at %.3f um" \
-                    $procname $key $value [grid_nm] [expr {$drawn / 1000.0}]]
-                puts stdout $message
-                lappend snapped $key [list $value [format %.3f [expr {$drawn / 1000.0}]]]
-            }
-            return $drawn
+            return [report_snap $procname $key $value [snap_position $value] "drawn at"]
         }
         count {
             if {![string is integer -strict $value]} {
@@ -173,6 +169,16 @@ proc shiprim::check_value {procname key kind value extra} {
         default {
             error "$procname: internal error, unknown kind $kind for $key"
         }
+    }
+}
+
+# nets: a dict of parameter name to net name, all of which must differ.
+proc shiprim::distinct_nets {procname nets} {
+    set values [dict values $nets]
+    if {[llength [lsort -unique $values]] != [llength $values]} {
+        set keys [dict keys $nets]
+        set names "[join [lrange $keys 0 end-1] {, }] and [lindex $keys end]"
+        error "$procname: parameters $names must name [llength $values] different nets"
     }
 }
 

@@ -27,9 +27,7 @@ proc shiprim::mos {args} {
     }] $args]
     dict with p {}
     check_row shiprim::mos $w $l
-    if {[llength [lsort -unique [list $gate $source $drain]]] != 3} {
-        error "shiprim::mos: parameters -gate, -source and -drain must name three different nets"
-    }
+    distinct_nets shiprim::mos [dict create -gate $gate -source $source -drain $drain]
     set gates [lrepeat $nf $gate]
     set strips {}
     for {set j 0} {$j <= $nf} {incr j} {
@@ -69,9 +67,8 @@ proc shiprim::common_centroid_pair {args} {
     if {$units % 2} {
         error "shiprim::common_centroid_pair: parameter -units must be even, got $units"
     }
-    if {[llength [lsort -unique [list $gate_a $gate_b $drain_a $drain_b $source]]] != 5} {
-        error "shiprim::common_centroid_pair: parameters -gate_a, -gate_b, -drain_a, -drain_b and -source must name five different nets"
-    }
+    distinct_nets shiprim::common_centroid_pair [dict create -gate_a $gate_a -gate_b $gate_b \
+        -drain_a $drain_a -drain_b $drain_b -source $source]
     set order [centroid_order $units $sense]
     set gates {}
     set strips {}
@@ -114,9 +111,7 @@ proc shiprim::cross_coupled_latch {args} {
     }] $args]
     dict with p {}
     check_row shiprim::cross_coupled_latch $w $l
-    if {[llength [lsort -unique [list $out_p $out_n $common]]] != 3} {
-        error "shiprim::cross_coupled_latch: parameters -out_p, -out_n and -common must name three different nets"
-    }
+    distinct_nets shiprim::cross_coupled_latch [dict create -out_p $out_p -out_n $out_n -common $common]
     set gates [concat [lrepeat $nf $out_n] [lrepeat $nf $out_p]]
     set strips {}
     for {set j 0} {$j <= $nf} {incr j} {
