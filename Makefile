@@ -1,9 +1,8 @@
-# Every step runs with HOME inside build/, so nothing depends on the user's files.
-
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
+# Every step runs with HOME inside build/, so no user file is read.
 HOME := $(abspath $(BUILD))/home
 export PDK_ROOT PDK HOME
 

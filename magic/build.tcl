@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile <kit magicrc> magic/build.tcl
-# with SHIPRIM_CELL naming the cell and SHIPRIM_OUT the build folder.
-
 set here [file dirname [file normalize [info script]]]
 lappend auto_path $here
 package require shiprim
@@ -15,6 +12,13 @@ set tap_gap 0.5
 set tap_width 0.36
 set lift_length 0.6
 
+# A test cell is one primitive at one size with what makes it a legal cell.
+# The netlist writer reads the same parameters, so no schematic comes from
+# drawn geometry. Besides the primitive and its arguments, a spec has:
+#   body   net that ties the transistors' bulk
+#   tap    a via stack from tap diffusion beside the row (LU.a, LU.b)
+#   lift   a via stack from each Metal2 rail up to this metal, for the ports
+#   ring   a guard ring around the row, which is then its only body tie
 proc draw_test_cell {spec} {
     set result [shiprim::[dict get $spec primitive] {*}[dict get $spec args]]
     set body [dict get $spec body]

@@ -1,6 +1,3 @@
-# Writes the schematic netlist of each primitive test cell from the same
-# parameters as its layout. Dummies are left out: LVS drops shorted devices.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root magic cells test_cells.tcl]
 
@@ -12,6 +9,7 @@ proc option {args name} {
     return [lindex $args [expr {$i + 1}]]
 }
 
+# Dummies are left out, since LVS drops shorted devices.
 proc device {name drain gate source body type w l fingers} {
     set model [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} $type]
     set total [expr {$w * $fingers}]

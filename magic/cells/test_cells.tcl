@@ -1,11 +1,3 @@
-# Each primitive at one size, with what it needs to be a legal cell. The
-# layout builder and the netlist writer both read these parameters, so the
-# schematic never comes from the drawn geometry.
-#   body   net that ties the transistors' bulk
-#   tap    a via stack from tap diffusion beside the row (LU.a, LU.b)
-#   lift   a via stack from each Metal2 rail up to this metal, for the ports
-#   ring   a guard ring around the row, which is then its only body tie
-
 set test_cells {
     test_via_stack {
         primitive mos

@@ -38,12 +38,8 @@ proc shiprim::mos {args} {
 }
 
 proc shiprim::row_result {row snapped extra} {
-    set terms [dict create]
-    dict for {net pieces} [dict get $row terminals] {
-        dict set terms $net $pieces
-    }
     set extra [dict merge [dict filter $row key pitch fingers diffusion] $extra]
-    return [result [dict get $row bbox] $terms $snapped $extra]
+    return [result [dict get $row bbox] [dict get $row terminals] $snapped $extra]
 }
 
 # COMMON-CENTROID PAIR

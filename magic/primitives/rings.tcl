@@ -1,9 +1,3 @@
-# A guard ring is a closed frame of tap diffusion around an opening, with
-# contacts along all four sides and a Metal1 frame over them. The caller
-# gives either the opening or, with -around, the bounding box of the group
-# it guards; the opening then keeps ring_clearance from that box, which
-# clears pSD.j to an NFET gate, Act.b to diffusion and M1.b to metal.
-
 namespace eval shiprim {
     variable ring_spec {
         {x position 0 {} {}}
@@ -15,6 +9,10 @@ namespace eval shiprim {
     }
 }
 
+# A caller gives either the opening or, with -around, the bounding box of
+# the group the ring guards. The opening then keeps this clearance from
+# that box, which clears pSD.j to an NFET gate, Act.b to diffusion and M1.b
+# to metal.
 proc shiprim::ring_clearance {} {
     return [expr {max([rule_nm pSD_j], [rule_nm Act_b], [rule_nm M1_b])}]
 }

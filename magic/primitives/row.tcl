@@ -1,10 +1,3 @@
-# One row of gate fingers on one diffusion. Gates run vertically and every
-# source and drain strip is contacted along its width. Strip nets go up to
-# Metal2 rails above the row and gate nets go down to Metal2 rails below it.
-# A net with rails on both sides is joined by a Metal3 strap beside the row.
-# Dummy fingers at each end have their gate and both strips tied to the net
-# of the strip they flank, so they are shorted devices that LVS drops.
-
 namespace eval shiprim {
     variable row_rail_height 300
     variable row_rail_space 250
@@ -37,8 +30,14 @@ proc shiprim::row_geometry {w l count} {
     return [dict create pitch $pitch gates $gates centres $centres length $length end $end]
 }
 
-# gate_nets: one net for each active finger; strip_nets: one more than
-# gate_nets. top and bottom give the order of the rails, nearest first.
+# One row of gate fingers on one diffusion. Gates run vertically and every
+# source and drain strip is contacted along its width. Strip nets go up to
+# Metal2 rails above the row and gate nets go down to Metal2 rails below it.
+# A net with rails on both sides is joined by a Metal3 strap beside the row.
+# Dummy fingers at each end have their gate and both strips tied to the net
+# of the strip they flank, so they are shorted devices that LVS drops.
+# gate_nets holds one net for each active finger and strip_nets one more.
+# top and bottom give the order of the rails, nearest first.
 proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
     variable row_rail_height
     variable row_rail_space
@@ -79,7 +78,6 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
 
     # rail positions relative to the diffusion
     set rail_y [dict create]
-    set rail_side [dict create]
     set i 0
     foreach net $top {
         dict set rail_y top,$net [expr {$w + $row_top_clear + $i * ($row_rail_height + $row_rail_space)}]

@@ -1,17 +1,9 @@
-# The footprint is the pad of the lowest layer. Each contact or via region
-# sits inside its lower pad by that layer's endcap rule on every side, and
-# each metal pad sits 20 nm inside the footprint, which gives every cut the
-# endcap enclosure on all four sides.
-
 namespace eval shiprim {
-    variable stack_bottoms {psd nsd ndiff pdiff poly metal1 metal2 metal3 metal4}
     variable stack_contacts {psd psc nsd nsc ndiff ndc pdiff pdc poly pc}
     variable metal_inset 20
 }
 
 proc shiprim::via_stack {args} {
-    variable stack_bottoms
-    variable rule
     set p [parse shiprim::via_stack {
         {x position 0 0 {}}
         {y position 0 0 {}}
@@ -28,8 +20,11 @@ proc shiprim::via_stack {args} {
     return [result $bbox $terminals $snapped [dict create layers [dict get $plan layers]]]
 }
 
-# Checks the footprint against every layer of the stack and returns the
-# layers and the regions to paint, relative to the footprint.
+# The footprint is the pad of the lowest layer. Each contact or via region
+# sits inside its lower pad by that layer's endcap rule on every side, and
+# each metal pad sits 20 nm inside the footprint, which gives every cut the
+# endcap enclosure on all four sides. Returns the layers and the regions to
+# paint, relative to the footprint, after checking every layer's rules.
 proc shiprim::stack_plan {procname from to width height} {
     variable metal_inset
     set metals [metal_layers]
@@ -100,20 +95,17 @@ proc shiprim::contact_type {from} {
 }
 
 proc shiprim::draw_stack {plan x y width height from net} {
-    variable rule
     if {$from eq "nsd"} {
         set e [rule_nm NW_e]
         fill nwell [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $width + $e}] [expr {$y + $height + $e}]
     }
-    foreach region [dict get $plan regions] {
-        lassign $region type x0 y0 x1 y1
-        fill $type [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
-    }
     set top [dict get $plan top]
     foreach region [dict get $plan regions] {
         lassign $region type x0 y0 x1 y1
+        set drawn [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+        fill $type {*}$drawn
         if {$type eq $top} {
-            set rect [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
+            set rect $drawn
         }
     }
     set terminals [dict create]
