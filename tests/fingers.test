@@ -49,4 +49,15 @@ test fingers-active-gates-on-gate-net {every active finger's pad reaches the gat
     gate_nets [shiprim::mos -type nmos -w 1.0 -l 0.13 -nf 3 -dummies 1 -gate IN]
 } -result {none IN IN IN none}
 
+# A length of an odd number of grid steps puts the gate's centre between
+# grid points, where no pad, cut or via may be centred.
+test fingers-odd-grid-length {L = 0.135 keeps every gate on its net and Magic's DRC clean} -body {
+    fresh_cell
+    set r [shiprim::mos -type nmos -w 1.0 -l 0.135 -nf 3 -dummies 1 -gate IN]
+    magic::select top cell
+    magic::drc check
+    magic::drc catchup
+    list [gate_nets $r] [magic::drc list count total]
+} -result {{none IN IN IN none} 0}
+
 cleanupTests

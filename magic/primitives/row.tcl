@@ -122,7 +122,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
     foreach gx $gate_x {
         set x0 [expr {$dx + $gx}]
         set x1 [expr {$x0 + $l}]
-        set xc [expr {$x0 + $l / 2}]
+        set xc [expr {$x0 + $l / 2 / [grid_nm] * [grid_nm]}]
         fill $fet $x0 $dy $x1 [expr {$dy + $w}]
         fill poly $x0 [expr {$dy - $endcap}] $x1 $dy
         fill poly $x0 [expr {$dy + $w}] $x1 [expr {$dy + $w + $endcap}]
