@@ -98,7 +98,7 @@ A second reading of the plan raised four cases without simulation. We ran the sh
      - Still open. The segment bias must hold every segment at 1.4 mA or more at -3 sigma, and its bench prints the segment current over mismatch.
      - open:cell:segbias. Not built yet.
    * - R2
-     - Bias-ready judged from a VGON window cannot tell ss (0.157 V) from a still settling ff. A release at ff with VGON near 0.2 V starts eight nearly full-on segments and overshoots far past 100 mV. The start-up bench always begins with the bias settled, so a wrong ready passes.
+     - Bias-ready judged from a VGON window cannot tell ss (0.157 V) from a still settling ff. A release at ff with VGON near 0.2 V would start eight nearly full-on segments, for which the plan's start-up section estimates about 0.4 V of overshoot against the 100 mV row. The start-up bench always begins with the bias settled, so a wrong ready would pass.
      - high
      - Take ready from the replica with IBIAS flowing and latch it until reset, and add a start-up run at each corner that releases RST_N with VGON starting at 0 V. Not simulated, since neither part exists.
      - open:cell:segbias and dldo:spec:startup_settle. Not built yet.
