@@ -4,7 +4,7 @@ We record here the wall time of each CI run that changes what CI does, with the 
 
 ## CI on the primitives
 
-`bash .ci/run` on a clean clone of commit b5d8878, with CI=true, no standard input and an empty HOME, on an 8-core machine of the chip kind. It ended with `SIGNOFF OPEN` and `89 passed, 0 failed`.
+`bash .ci/run` on a clean clone of commit 6d533ea, with CI=true, no standard input and an empty HOME, on an 8-core machine of the chip kind. It ended with `SIGNOFF OPEN` and `97 passed, 0 failed`.
 
 | stage | wall time (s) |
 |---|---|
