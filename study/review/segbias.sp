@@ -1,7 +1,7 @@
-* segment bias, ff corner, no mismatch
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.temp -40
-.param vin=1.32 vref=0.9 ibias=10u
+* segment bias, @CORNER@ corner, no mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_@CORNER@
+.temp @TEMPERATURE@
+.param vin=@VIN@ vref=0.9 ibias=10u gate_start=@GATE_START@
 
 Vin vin 0 {vin}
 Vref vref 0 {vref}
@@ -22,7 +22,7 @@ Bb gb 0 V = 0.5*v(vin)*(1 + tanh(2e4*(v(rb) - v(vref))))
 Vsb sb 0 {vref}
 Xsb sb gb vin vin sg13_lv_pmos w=40u l=0.13u ng=20
 
-.nodeset v(ga)=0.4 v(gb)=0.4 v(ra)=0.9 v(rb)=0.9
+.nodeset v(ga)={gate_start} v(gb)={gate_start} v(ra)=0.9 v(rb)=0.9
 .save v(ga) v(gb) v(ra) v(rb) i(vsa) i(vsb)
 
 .control
@@ -33,10 +33,10 @@ let iseg_a = i(vsa)
 let vgon_b = v(gb)
 let iseg_b = i(vsb)
 let vdrift_a = v(ra) - 0.9
-echo "segbias_ff.vgon_027 = $&vgon_a"
-echo "segbias_ff.iseg_027 = $&iseg_a"
-echo "segbias_ff.vgon_2u = $&vgon_b"
-echo "segbias_ff.iseg_2u = $&iseg_b"
-echo "segbias_ff.servo_err_027 = $&vdrift_a"
+echo "@PREFIX@.vgon_027 = $&vgon_a"
+echo "@PREFIX@.iseg_027 = $&iseg_a"
+echo "@PREFIX@.vgon_2u = $&vgon_b"
+echo "@PREFIX@.iseg_2u = $&iseg_b"
+echo "@PREFIX@.servo_err_027 = $&vdrift_a"
 .endc
 .end

@@ -1,13 +1,13 @@
-* segment bias mismatch, 0.27 um replica, ff
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff_mismatch
-.temp -40
-.param vin=1.32 vref=0.9 ibias=10u wr=0.27u lr=0.13u
+* segment bias mismatch, @REPLICA_WIDTH@ replica, @CORNER@ corner
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_@CORNER@_mismatch
+.temp @TEMPERATURE@
+.param vin=@VIN@ vref=0.9 ibias=10u wr=@REPLICA_WIDTH@ lr=0.13u mirror=@MIRROR@ gate_start=@GATE_START@
 
 Vin vin 0 {vin}
 Vref vref 0 {vref}
 
-* replica 0.27 um at IBIAS
-Ir r 0 {ibias}
+* replica at mirror x IBIAS
+Ir r 0 {mirror*ibias}
 Xr r g vin vin sg13_lv_pmos w={wr} l={lr} ng=1
 * bounded, unbounded converged falsely
 Bs g 0 V = 0.5*v(vin)*(1 + tanh(2e4*(v(r) - v(vref))))
@@ -23,13 +23,13 @@ Xs s g vin vin sg13_lv_pmos w=40u l=0.13u ng=20 mm_ok=0
 Vm m 0 {vref}
 Xm m g vin vin sg13_lv_pmos w=40u l=0.13u ng=20
 
-.nodeset v(g)=0.6 v(r)=0.9
+.nodeset v(g)={gate_start} v(r)=0.9
 .save v(g) v(kdvt) i(vs) i(vm)
 
 .control
 set num_threads=1
 let nmc = 1000
-let seed0 = 3000
+let seed0 = @SEED@
 set curplot = new
 set scratch = $curplot
 let vg = vector(nmc)
@@ -65,18 +65,18 @@ let sens = i_rel/vg_sd
 let im_mean = mean(isegm)
 let im_sd = stddev(isegm)
 let im_m3 = im_mean - 3*im_sd
-echo "mc_a_ff.samples = $&nmc"
-echo "mc_a_ff.replica_dvt_sigma_kit = $dvt"
-echo "mc_a_ff.vgon_mean = $&vg_mean"
-echo "mc_a_ff.vgon_sigma = $&vg_sd"
-echo "mc_a_ff.iseg_mean = $&i_mean"
-echo "mc_a_ff.iseg_sigma = $&i_sd"
-echo "mc_a_ff.iseg_sigma_rel = $&i_rel"
-echo "mc_a_ff.iseg_minus3sigma = $&i_m3"
-echo "mc_a_ff.iseg_rel_per_vgon = $&sens"
-echo "mc_a_ff.iseg_min = $&i_min"
-echo "mc_a_ff.iseg_both_mean = $&im_mean"
-echo "mc_a_ff.iseg_both_sigma = $&im_sd"
-echo "mc_a_ff.iseg_both_minus3sigma = $&im_m3"
+echo "@PREFIX@.samples = $&nmc"
+echo "@PREFIX@.replica_dvt_sigma_kit = $dvt"
+echo "@PREFIX@.vgon_mean = $&vg_mean"
+echo "@PREFIX@.vgon_sigma = $&vg_sd"
+echo "@PREFIX@.iseg_mean = $&i_mean"
+echo "@PREFIX@.iseg_sigma = $&i_sd"
+echo "@PREFIX@.iseg_sigma_rel = $&i_rel"
+echo "@PREFIX@.iseg_minus3sigma = $&i_m3"
+echo "@PREFIX@.iseg_rel_per_vgon = $&sens"
+echo "@PREFIX@.iseg_min = $&i_min"
+echo "@PREFIX@.iseg_both_mean = $&im_mean"
+echo "@PREFIX@.iseg_both_sigma = $&im_sd"
+echo "@PREFIX@.iseg_both_minus3sigma = $&im_m3"
 .endc
 .end

@@ -1,7 +1,8 @@
-* segment turn-on charge into VGON, tt corner
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.temp 27
-.param vin=1.2 vgon=0.415 vref=0.9 tr=50p cdec=10p
+* segment turn-on charge into VGON, @CORNER@ corner
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_@CORNER@
+.temp @TEMPERATURE@
+.param vin=@VIN@ vgon=@VGON@ vref=0.9 tr=50p cdec=10p
+.csparam vin={vin} vgon={vgon}
 
 Vin vin 0 {vin}
 Vmid mid 0 {vin/2}
@@ -88,17 +89,17 @@ meas tran v1_ide find v(n4) at=10.4n
 let dv_on = v1_on - v0_on
 let dv_kit = v1_kit - v0_kit
 let dv_ide = v1_ide - v0_ide
-let cg_eff = q_ideal/(1.2 - 0.415)
-let dc_err = v0_kit - 0.415
-echo "charge_tt.q_ideal = $&q_ideal"
-echo "charge_tt.cg_eff = $&cg_eff"
-echo "charge_tt.q_on = $&q_on"
-echo "charge_tt.q_off = $&q_off"
-echo "charge_tt.dv_on = $&dv_on"
-echo "charge_tt.q_seven = $&q_seven"
-echo "charge_tt.dv_seven = $&dv_kit"
-echo "charge_tt.dv_seven_ideal = $&dv_ide"
-echo "charge_tt.vgon_dc_err = $&dc_err"
+let cg_eff = q_ideal/(vin - vgon)
+let dc_err = v0_kit - vgon
+echo "@PREFIX@.q_ideal = $&q_ideal"
+echo "@PREFIX@.cg_eff = $&cg_eff"
+echo "@PREFIX@.q_on = $&q_on"
+echo "@PREFIX@.q_off = $&q_off"
+echo "@PREFIX@.dv_on = $&dv_on"
+echo "@PREFIX@.q_seven = $&q_seven"
+echo "@PREFIX@.dv_seven = $&dv_kit"
+echo "@PREFIX@.dv_seven_ideal = $&dv_ide"
+echo "@PREFIX@.vgon_dc_err = $&dc_err"
 * decoupling for 10 mV
 set ck1 = $&dv_kit
 set ci1 = $&dv_ide
@@ -126,16 +127,16 @@ meas tran v0_ide find v(n4) at=0.9n
 meas tran v1_ide find v(n4) at=10.4n
 let dv_kit = v1_kit - v0_kit
 let dv_ide = v1_ide - v0_ide
-echo "charge_tt.c_hold = $ck"
-echo "charge_tt.dv_seven_at_c_hold = $&dv_kit"
-echo "charge_tt.c_hold_ideal = $ci"
-echo "charge_tt.dv_seven_ideal_at_c_hold = $&dv_ide"
+echo "@PREFIX@.c_hold = $ck"
+echo "@PREFIX@.dv_seven_at_c_hold = $&dv_kit"
+echo "@PREFIX@.c_hold_ideal = $ci"
+echo "@PREFIX@.dv_seven_ideal_at_c_hold = $&dv_ide"
 * cap_cmim at 1.5 fF/um2
 let ak = $ck/1.5e-15
 let ai = $ci/1.5e-15
 let qs7 = tran1.q_seven/7
-echo "charge_tt.q_seven_per_turn_on = $&qs7"
-echo "charge_tt.c_hold_area_um2 = $&ak"
-echo "charge_tt.c_hold_ideal_area_um2 = $&ai"
+echo "@PREFIX@.q_seven_per_turn_on = $&qs7"
+echo "@PREFIX@.c_hold_area_um2 = $&ak"
+echo "@PREFIX@.c_hold_ideal_area_um2 = $&ai"
 .endc
 .end

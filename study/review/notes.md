@@ -1,6 +1,6 @@
 # Segment bias mismatch and turn-on charge into VGON
 
-Every figure below is printed by `study/review/run.sh`, which runs the decks in this folder in their own folders under `build/study/review/` (4 jobs in parallel, one thread each, about 26 s in all) and prints `name = value` lines. Each table names its decks and the printed names. Budgets quoted (1.4 mA to 1.8 mA segment current, 10 mV VGON disturbance, 10 pF and 6,700 um2 of VGON decoupling, 60 uA for segbias, 20,000 um2 of area, 1.5 fF/um2 of cap_cmim, 6.2 /V of gm/I at ff) come from the shiprim architecture, sections Budgets and Loop dynamics. Nothing of the regulator exists yet, so both cases simulate the kit devices alone with ideal sources around them.
+Every figure below is printed by `study/review/run.sh`, which writes each run's deck from the templates in this folder into its own folder under `build/study/review/` (4 jobs in parallel, one thread each, about 26 s in all) and prints `name = value` lines. Each table names its template, its runs and the printed names. Budgets quoted (1.4 mA to 1.8 mA segment current, 10 mV VGON disturbance, 10 pF and 6,700 um2 of VGON decoupling, 60 uA for segbias, 20,000 um2 of area, 1.5 fF/um2 of cap_cmim, 6.2 /V of gm/I at ff) come from the shiprim architecture, sections Budgets and Loop dynamics. Nothing of the regulator exists yet, so both cases simulate the kit devices alone with ideal sources around them.
 
 ## Case 1: replica mismatch in segbias
 
@@ -12,7 +12,7 @@ The kit turns mismatch on through `.lib cornerMOSlv.lib mos_tt_mismatch` (and `m
 
 ### Corners, no mismatch
 
-Decks `segbias_tt.sp`, `segbias_ss.sp`, `segbias_ff.sp`; names `segbias_<corner>.vgon_027`, `.iseg_027`, `.vgon_2u`, `.iseg_2u`. The drain is at 0.9 V at every corner.
+Template `segbias.sp`, runs `segbias_tt`, `segbias_ss`, `segbias_ff`; names `segbias_<corner>.vgon_027`, `.iseg_027`, `.vgon_2u`, `.iseg_2u`. The drain is at 0.9 V at every corner.
 
 | corner | VIN (V) | VGON, 0.27 um replica at 10 uA (V) | I_seg (mA) | VGON, 2 um replica at 75 uA (V) | I_seg (mA) |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The 0.27 um replica does not give its drawn ratio: 148.1 x 10 uA would be 1.481 
 
 ### Local mismatch, 1000 samples
 
-Decks `segbias_mc_a_tt.sp`, `segbias_mc_b_tt.sp`, `segbias_mc_a_ff.sp`, `segbias_mc_b_ff.sp`; names `mc_<case>_<corner>.*`. "Kit Vth term" is the delvto sigma the kit assigns to the replica, 0.0022 V/sqrt(W L in um2), printed by the deck (`replica_dvt_sigma_kit`). The mean - 3 sigma column is mean minus three sample sigmas; the lowest sample is the smallest of the 1000.
+Template `segbias_mc.sp`, runs `segbias_mc_a_tt`, `segbias_mc_b_tt`, `segbias_mc_a_ff`, `segbias_mc_b_ff`; names `mc_<case>_<corner>.*`. "Kit Vth term" is the delvto sigma the kit assigns to the replica, 0.0022 V/sqrt(W L in um2), printed by the deck (`replica_dvt_sigma_kit`). The mean - 3 sigma column is mean minus three sample sigmas; the lowest sample is the smallest of the 1000.
 
 | replica | corner | VGON mean (V) | VGON sigma (mV) | kit Vth term (mV) | I_seg mean (mA) | I_seg sigma (uA) | sigma/mean | mean - 3 sigma (mA) | lowest sample (mA) | with segment mismatch: sigma (uA) | mean - 3 sigma (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The review's conclusion holds: a 0.27 um replica cannot keep the segment current
 
 Each slice is a 40 um segment with its source and bulk at VIN and its drain held at 0.9 V by a source. Its gate is driven either by a kit inverter of 4 um / 0.13 um devices in two fingers (the PMOS to VIN, the NMOS with its source at VGON and its bulk at VSS) or by ideal break-before-make switches of 50 Ohm (the segment's own gate charge alone). VGON is a node with 10 pF to VIN and 1 MOhm to an ideal source at the corner's VGON, which is the architecture's level (0.157 V ss, 0.415 V tt, 0.613 V ff). The 10 pF is an ideal capacitor, used only as the bench's decoupling; the block will use cap_cmim. Driver inputs swing 0 V to VIN with 50 ps edges. A 0 V source between the driver and the VGON node carries the charge, which we integrate from 0.5 ns to 3.9 ns around one turn-on at 1 ns, and from 3.9 ns to 7.5 ns around the turn-off at 4 ns. For seven turn-ons, seven slices on one VGON node turn on at 1.25 ns intervals from 1 ns, and we read VGON at 0.9 ns and at 10.4 ns. The capacitance for 10 mV is found by scaling C and rerunning twice in the same deck (`alter`); the second rerun lands at 10.00 mV.
 
-Decks `gatecharge_tt.sp`, `gatecharge_ss.sp`, `gatecharge_ff.sp`; names `charge_<corner>.*`.
+Template `gatecharge.sp`, runs `gatecharge_tt`, `gatecharge_ss`, `gatecharge_ff`; names `charge_<corner>.*`.
 
 | corner | VIN (V) | VGON (V) | turn-on, ideal switches (fC) `q_ideal` | turn-on, kit inverter (fC) `q_on` | turn-off, kit inverter (fC) `q_off` | seven turn-ons on 10 pF, ideal switches (mV) `dv_seven_ideal` | seven turn-ons on 10 pF, kit inverter (mV) `dv_seven` | C for 10 mV, ideal switches (pF) `c_hold_ideal` | C for 10 mV, kit inverter (pF) `c_hold` |
 |---|---|---|---|---|---|---|---|---|---|
