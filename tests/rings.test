@@ -67,4 +67,29 @@ test ring-around-closed {a ring drawn around a row's bounding box} -body {
     ring_check [dict get $ring opening] 0.4 psd psc
 } -result {tap_gaps {} metal_gaps {} tap_in_opening 0}
 
+# CLEARANCE AROUND A GROUP
+# The opening keeps the largest of pSD.j, Act.b and M1.b, 0.30 um, from
+# the box it guards.
+
+test ring-around-clearance {the opening is the box grown by 0.30 on every side} -body {
+    fresh_cell
+    dict get [shiprim::nwell_ring -around {1.0 2.0 3.0 4.5}] opening
+} -result {0.700 1.700 3.300 4.800}
+
+test ring-around-and-opening {-around with -x is refused} -body {
+    refusal shiprim::ptap_ring -around {0 0 1 1} -x 0
+} -result {shiprim::ptap_ring: give either -around or -x -y -width -height, not both}
+
+test ring-around-three-numbers {-around with three numbers is refused} -body {
+    refusal shiprim::ptap_ring -around {0 0 1}
+} -result {shiprim::ptap_ring: parameter -around '0 0 1' is not four numbers x0 y0 x1 y1}
+
+test ring-around-no-area {-around with x1 below x0 is refused} -body {
+    refusal shiprim::nwell_ring -around {1 0 0 1}
+} -result {shiprim::nwell_ring: parameter -around '1 0 0 1' has no area}
+
+test ring-around-garbled {-around with a word in it is refused} -body {
+    refusal shiprim::ptap_ring -around {0 0 one 1}
+} -result {shiprim::ptap_ring: parameter -around 'one' is not a number}
+
 cleanupTests
