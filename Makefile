@@ -7,8 +7,8 @@ HOME := $(abspath $(BUILD))/home
 export PDK_ROOT PDK HOME
 
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := test_via_stack test_mos test_common_centroid_pair test_cross_coupled_latch \
-         test_ptap_ring test_nwell_ring
+CELLS := test_via_stack test_mos test_common_centroid_pair test_common_centroid_pair_large \
+         test_cross_coupled_latch test_cross_coupled_latch_large test_ptap_ring test_nwell_ring
 PRIMITIVES := $(wildcard magic/*.tcl magic/primitives/*.tcl magic/cells/*.tcl)
 
 .PHONY: all layouts netlists benches test signoff clean
@@ -39,8 +39,19 @@ $(NETLISTS) &: netlist/test_cells.tcl magic/cells/test_cells.tcl | $(HOME)/.xsch
 # No bench belongs to a primitive; the comparator brings the first.
 benches:
 
+# EXTRACTED NETLISTS
+# The balance tests read the netlists that signoff extracts, which always
+# go to build/extracted.
+BALANCED := test_common_centroid_pair test_common_centroid_pair_large \
+            test_cross_coupled_latch test_cross_coupled_latch_large
+EXTRACTED := $(BALANCED:%=build/extracted/%.spice)
+
+$(EXTRACTED) &: $(BALANCED:%=$(BUILD)/gds/%.gds) $(NETLISTS)
+	signoff extract signoff/dldo.toml $(BALANCED)
+	for f in $(EXTRACTED); do test -s $$f || exit 1; done
+
 # TESTS
-test: | $(HOME)/.xschem
+test: $(EXTRACTED) | $(HOME)/.xschem
 	$(MAGIC) tests/all.tcl
 
 # SIGNOFF

@@ -112,3 +112,21 @@ A second reading of the plan raised four cases without simulation. We ran the sh
      - medium
      - Keep a short bench only where its 2 us run at every corner meets each limit itself as well as agreeing within 10%, and repeat the long runs on the extracted layout before each release.
      - open:cell:dldo. Not built yet.
+
+Findings on the built cells
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - B1
+     - The first input pair put drain A on both outer strips and tied both dummies to it. Extracted, drain A carried 4.38 um2 of diffusion against 0.76 um2 on drain B, and 0.52 fF against 1.36 fF of wiring to the tail. The first latch had 0.61 fF against 1.35 fF from its outputs to the common net. Either imbalance is an offset shared by all eight comparators, which moves the mean output directly.
+     - high
+     - Two-finger units with both drains on inner strips, dummies on the source, gate drops and drain strips each between source strips, and rails stacked so that matched nets lie between the same neighbours. The latch is drawn as its own mirror image with the outputs exchanged.
+     - The balance check ``check/balance.tcl`` on the extracted pair and latch at two sizes each, in ``make test`` (tests/balance.test). The same check fails both first layouts, kept as fixtures. The comparator's systematic offset row comes with the comparator (open:cell:comparator).

@@ -29,10 +29,10 @@ proc netlist {cell spec} {
                 [option $a type] [option $a w] [option $a l] [option $a nf]]
         }
         common_centroid_pair {
-            set units [option $a units]
+            set fingers [expr {2 * [option $a units]}]
             foreach side {a b} name {MA MB} {
                 lappend lines [device $name [option $a drain_$side] [option $a gate_$side] [option $a source] \
-                    [body $spec] [option $a type] [option $a w] [option $a l] $units]
+                    [body $spec] [option $a type] [option $a w] [option $a l] $fingers]
             }
         }
         cross_coupled_latch {

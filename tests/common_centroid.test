@@ -22,34 +22,34 @@ proc centroid_check {result} {
 
 # UNIT ORDER
 
-test centroid-forward-abba {forward draws ABBA} -body {
+test centroid-forward-abba {forward draws ABBA in units of two fingers} -body {
     fresh_cell
     set r [shiprim::common_centroid_pair -type nmos -w 1.0 -l 0.13 -units 2 -dummies 0 -sense forward]
     list [drawn_order $r] [dict get $r order]
-} -result {ABBA ABBA}
+} -result {AABBBBAA ABBA}
 
-test centroid-mirrored-baab {mirrored draws BAAB} -body {
+test centroid-mirrored-baab {mirrored draws BAAB in units of two fingers} -body {
     fresh_cell
     set r [shiprim::common_centroid_pair -type nmos -w 1.0 -l 0.13 -units 2 -dummies 0 -sense mirrored]
     list [drawn_order $r] [dict get $r order]
-} -result {BAAB BAAB}
+} -result {BBAAAABB BAAB}
 
 test centroid-units4 {four units repeat the group} -body {
     fresh_cell
     set r [shiprim::common_centroid_pair -type pmos -w 1.0 -l 0.13 -units 4 -dummies 0]
     list [drawn_order $r] [dict get $r order]
-} -result {ABBAABBA ABBAABBA}
+} -result {AABBBBAAAABBBBAA ABBAABBA}
 
 test centroid-mirrored-units4 {four mirrored units} -body {
     fresh_cell
     set r [shiprim::common_centroid_pair -type nmos -w 1.0 -l 0.13 -units 4 -dummies 0 -sense mirrored]
     list [drawn_order $r] [dict get $r order]
-} -result {BAABBAAB BAABBAAB}
+} -result {BBAAAABBBBAAAABB BAABBAAB}
 
 test centroid-dummies-off-gate-rails {dummies at the ends take neither gate net} -body {
     fresh_cell
     drawn_order [shiprim::common_centroid_pair -type nmos -w 1.0 -l 0.13 -units 2 -dummies 1]
-} -result {-ABBA-}
+} -result {-AABBBBAA-}
 
 test centroid-fingers-match-layout {the returned fingers name the drawn gates' nets} -body {
     fresh_cell
@@ -59,6 +59,33 @@ test centroid-fingers-match-layout {the returned fingers name the drawn gates' n
     set listed [dict get $r fingers]
     expr {$drawn eq $listed ? "same" : "drawn $drawn, listed $listed"}
 } -result same
+
+# STRIPS
+# Each strip's net, read at its contact column, from the left end of the
+# diffusion to the right.
+
+proc strip_nets {result} {
+    lassign [dict get $result diffusion] x0 y0 x1 y1
+    set gates [gate_centres $result]
+    set half [expr {([lindex $gates 1] - [lindex $gates 0]) / 2}]
+    set xs [lmap g $gates {expr {$g - $half}}]
+    lappend xs [expr {[lindex $gates end] + $half}]
+    lmap x $xs {
+        join [net_labels $x [expr {($y0 + $y1) / 2}] {ndc pdc}] +
+    }
+}
+
+test centroid-strips-forward {drains on inner strips, dummies flank sources} -body {
+    fresh_cell
+    strip_nets [shiprim::common_centroid_pair -type nmos -w 1.0 -l 0.13 -units 2 -dummies 1 \
+        -drain_a DA -drain_b DB -source S]
+} -result {S S DA S DB S DB S DA S S}
+
+test centroid-strips-mirrored {the mirrored order swaps the drains} -body {
+    fresh_cell
+    strip_nets [shiprim::common_centroid_pair -type pmos -w 1.0 -l 0.13 -units 2 -dummies 1 -sense mirrored \
+        -drain_a DA -drain_b DB -source S]
+} -result {S S DB S DA S DA S DB S S}
 
 # CENTROIDS
 

@@ -50,14 +50,17 @@ test latch-common-strip-apart {the shared strip is neither output} -body {
     strip_net $r [between $a2 $b1]
 } -result C
 
-test latch-nf1-pmos {one finger each: end strips are the drains} -body {
+test latch-odd-fingers-refused {an odd finger count would put the outputs on the end strips} -body {
+    refusal shiprim::cross_coupled_latch -type pmos -w 1.0 -l 0.13 -nf 3
+} -result {shiprim::cross_coupled_latch: parameter -nf must be even, got 3}
+
+test latch-outer-strips-common {with four fingers each the end strips are common} -body {
     fresh_cell
-    set r [shiprim::cross_coupled_latch -type pmos -w 1.0 -l 0.13 -nf 1 -dummies 1 \
+    set r [shiprim::cross_coupled_latch -type pmos -w 1.0 -l 0.13 -nf 4 -dummies 1 \
         -out_p P -out_n N -common C]
-    lassign [gate_centres $r] - a1 b1
-    set half [expr {($b1 - $a1) / 2}]
-    list [strip_net $r [expr {$a1 - $half}]] [pad_net $r $b1] \
-        [strip_net $r [expr {$b1 + $half}]] [pad_net $r $a1]
-} -result {P P N N}
+    set gates [lrange [gate_centres $r] 1 end-1]
+    set half [expr {([lindex $gates 1] - [lindex $gates 0]) / 2}]
+    list [strip_net $r [expr {[lindex $gates 0] - $half}]] [strip_net $r [expr {[lindex $gates end] + $half}]]
+} -result {C C}
 
 cleanupTests

@@ -161,11 +161,13 @@ proc gate_pad_y {result} {
     expr {$y0 - $shiprim::rule(Gat_c) - $shiprim::rule(Cnt_d) - $shiprim::rule(Cnt_a) / 2}
 }
 
-# The net of each drawn gate, read from its pad; "none" where no pad is.
+# The net of each drawn gate, read from the poly below it at the height of
+# the contact pads, a pad of its own or a bar shared with its neighbour;
+# "none" where no poly is.
 proc gate_nets {result} {
     set y [gate_pad_y $result]
     lmap x [gate_centres $result] {
-        set labels [net_labels $x $y pc]
+        set labels [net_labels $x $y {poly pc}]
         expr {$labels eq "" ? "none" : [join $labels +]}
     }
 }

@@ -130,7 +130,7 @@ test parameter-pair-nets-repeated {common_centroid_pair with one net on both gat
 } -match glob -result {shiprim::common_centroid_pair: *-gate_a*}
 
 test parameter-latch-outputs-repeated {latch with one net on both outputs} -body {
-    refusal shiprim::cross_coupled_latch -type nmos -w 1.0 -l 0.13 -nf 1 -out_p X -out_n X
+    refusal shiprim::cross_coupled_latch -type nmos -w 1.0 -l 0.13 -nf 2 -out_p X -out_n X
 } -match glob -result {shiprim::cross_coupled_latch: parameters -out_p, -out_n and -common *}
 
 cleanupTests

@@ -43,9 +43,13 @@ proc shiprim::row_result {row snapped extra} {
 }
 
 # COMMON-CENTROID PAIR
-# Units of one finger each in the order ABBA, repeated. Neighbouring units
-# of different devices share a source strip and units of one device share a
-# drain strip, so the row alternates drain and source strips.
+# Units of two fingers each, source-drain-source, in the order ABBA,
+# repeated. Neighbouring units share a source strip, so both drains sit on
+# inner strips only, one strip for each unit, and the dummies at the ends
+# flank source strips. Each unit's two gates share one contact below its
+# drain, and the source strips run down past the row between those drops,
+# so every drain strip and every gate drop has source on both sides. The
+# drain rails and the gate rails each lie between source rails.
 
 proc shiprim::common_centroid_pair {args} {
     variable row_spec
@@ -67,24 +71,15 @@ proc shiprim::common_centroid_pair {args} {
         -drain_a $drain_a -drain_b $drain_b -source $source]
     set order [centroid_order $units $sense]
     set gates {}
-    set strips {}
-    set previous ""
+    set strips [list $source]
     foreach unit [split $order ""] {
-        set drain [expr {$unit eq "A" ? $drain_a : $drain_b}]
-        lappend gates [expr {$unit eq "A" ? $gate_a : $gate_b}]
-        if {[llength $strips] % 2 == 0} {
-            if {$previous ne "" && $previous ne $unit} {
-                error "shiprim::common_centroid_pair: internal error, order $order puts two drains on one strip"
-            }
-            lappend strips $drain
-        } else {
-            lappend strips $source
-        }
-        set previous $unit
+        set gate [expr {$unit eq "A" ? $gate_a : $gate_b}]
+        lappend gates $gate $gate
+        lappend strips [expr {$unit eq "A" ? $drain_a : $drain_b}] $source
     }
-    lappend strips [expr {[llength $strips] % 2 ? $source : ($previous eq "A" ? $drain_a : $drain_b)}]
     set row [draw_row $type $x $y $w $l $dummies $gates $strips \
-        [list $drain_a $drain_b $source] [list $gate_a $gate_b]]
+        [list $source $drain_a $source $drain_b $source] \
+        [list $source $gate_a $source $gate_b $source] {} 1 [list $source]]
     return [row_result $row $snapped [dict create order $order units $units]]
 }
 
@@ -95,28 +90,38 @@ proc shiprim::centroid_order {units sense} {
 
 # CROSS-COUPLED LATCH
 # Device A (drain out_p, gate out_n) on the left and device B (drain out_n,
-# gate out_p) on the right, sharing the common strip between them.
+# gate out_p) on the right, sharing the common strip between them. With an
+# even finger count the outer strips are common, so the dummies load
+# neither output. The row is the mirror image of itself with the outputs
+# exchanged, and so is the wiring: out_p has its strap on the left and out_n
+# on the right, their drain rails share one level, and every output rail
+# lies between common rails. The common net has a strap on each side.
 
 proc shiprim::cross_coupled_latch {args} {
     variable row_spec
     set p [parse shiprim::cross_coupled_latch [concat $row_spec {
-        {nf count 1 {} 1}
+        {nf count 1 {} 2}
         {out_p net 0 P {}}
         {out_n net 0 N {}}
         {common net 0 C {}}
     }] $args]
     dict with p {}
     check_row shiprim::cross_coupled_latch $w $l
+    if {$nf % 2} {
+        error "shiprim::cross_coupled_latch: parameter -nf must be even, got $nf"
+    }
     distinct_nets shiprim::cross_coupled_latch [dict create -out_p $out_p -out_n $out_n -common $common]
     set gates [concat [lrepeat $nf $out_n] [lrepeat $nf $out_p]]
     set strips {}
     for {set j 0} {$j <= $nf} {incr j} {
-        lappend strips [expr {($nf - $j) % 2 ? $out_p : $common}]
+        lappend strips [expr {$j % 2 ? $out_p : $common}]
     }
     for {set k 1} {$k <= $nf} {incr k} {
         lappend strips [expr {$k % 2 ? $out_n : $common}]
     }
     set row [draw_row $type $x $y $w $l $dummies $gates $strips \
-        [list $out_p $out_n $common] [list $out_n $out_p]]
+        [list $common [list $out_p $out_n] $common] \
+        [list $common $out_n $common $out_p $common] \
+        [dict create left [list $out_p $common] right [list $out_n $common]]]
     return [row_result $row $snapped [dict create nf $nf]]
 }

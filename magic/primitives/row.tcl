@@ -33,12 +33,27 @@ proc shiprim::row_geometry {w l count} {
 # One row of gate fingers on one diffusion. Gates run vertically and every
 # source and drain strip is contacted along its width. Strip nets go up to
 # Metal2 rails above the row and gate nets go down to Metal2 rails below it.
-# A net with rails on both sides is joined by a Metal3 strap beside the row.
+# gate_nets holds one net for each active finger and strip_nets one more.
+#
+# top and bottom list the rail levels, nearest first. A level holds one net,
+# whose rail spans the row, or several nets, each spanning only its own
+# strips or gates. A net may have several levels. straps gives, for the
+# sides left and right, the nets joined by a Metal3 strap there, nearest
+# first. Every net with rails on both sides needs a strap.
+#
+# Every strip and every gate drop runs the whole height of its rail stack,
+# under the rails of other nets too, and every strap runs the whole height
+# of the cell. Wiring then differs between nets only by where the vias are,
+# which keeps the loads of matched nets equal.
+#
+# With joined set, the active fingers go in twos that share one gate
+# contact, on a poly bar below the strip between them. The strips of the
+# nets in through then also run down through the lower rail stack, between
+# the gate drops.
+#
 # Dummy fingers at each end have their gate and both strips tied to the net
 # of the strip they flank, so they are shorted devices that LVS drops.
-# gate_nets holds one net for each active finger and strip_nets one more.
-# top and bottom give the order of the rails, nearest first.
-proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
+proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {straps {}} {joined 0} {through {}}} {
     variable row_rail_height
     variable row_rail_space
     variable row_top_clear
@@ -55,6 +70,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
     set length [dict get $g length]
     set gate_x [dict get $g gates]
     set centres [dict get $g centres]
+    set rail_pitch [expr {$row_rail_height + $row_rail_space}]
 
     set diff [dict get {nmos ndiff pmos pdiff} $type]
     set fet [dict get {nmos nfet pmos pfet} $type]
@@ -75,36 +91,114 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
     set cnt_c [rule_nm Cnt_c]
     set m1_c1 [rule_nm M1_c1]
     set v1_c1 [rule_nm V1_c1]
+    set vn_c1 [rule_nm Vn_c1]
 
-    # rail positions relative to the diffusion
-    set rail_y [dict create]
-    set i 0
-    foreach net $top {
-        dict set rail_y top,$net [expr {$w + $row_top_clear + $i * ($row_rail_height + $row_rail_space)}]
-        incr i
+    # centres of the active strips and gates, for each net
+    set strip_at [dict create]
+    for {set j $dummies} {$j <= $dummies + $nf} {incr j} {
+        dict lappend strip_at [lindex $nets $j] [lindex $centres $j]
     }
-    set i 0
-    foreach net $bottom {
-        dict set rail_y bottom,$net [expr {-$row_bottom_clear - $row_rail_height - $i * ($row_rail_height + $row_rail_space)}]
-        incr i
-    }
-    set straps {}
-    foreach net $top {
-        if {$net in $bottom} {
-            lappend straps $net
+    # gate contacts as {x net first last}, the fingers they serve
+    set pads {}
+    if {$joined} {
+        if {$nf % 2} {
+            error "shiprim: internal error, joined gates need an even finger count"
+        }
+        for {set i 0} {$i < $nf} {incr i 2} {
+            set net [lindex $gate_nets $i]
+            if {[lindex $gate_nets [expr {$i + 1}]] ne $net} {
+                error "shiprim: internal error, joined fingers $i and [expr {$i + 1}] differ"
+            }
+            set f [expr {$i + $dummies}]
+            lappend pads [list [lindex $centres [expr {$f + 1}]] $net $f [expr {$f + 1}]]
+        }
+    } else {
+        for {set i 0} {$i < $nf} {incr i} {
+            set f [expr {$i + $dummies}]
+            set gx [lindex $gate_x $f]
+            lappend pads [list [expr {$gx + $l / 2 / [grid_nm] * [grid_nm]}] [lindex $gate_nets $i] $f $f]
         }
     }
-    set rail_end [expr {$length + ([llength $straps] > 0 ? $row_strap_clear + [llength $straps] * ($row_rail_height + $row_rail_space) - $row_rail_space : 0)}]
+    set gate_at [dict create]
+    foreach pad $pads {
+        dict lappend gate_at [lindex $pad 1] [lindex $pad 0]
+    }
+
+    # straps beside the row, relative to the diffusion
+    set strap_x {}
+    set x_low 0
+    set x_high $length
+    dict for {side list} $straps {
+        set k 0
+        foreach net $list {
+            if {$side eq "right"} {
+                set sx [expr {$length + $row_strap_clear + $k * $rail_pitch}]
+                set x_high [expr {max($x_high, $sx + $row_rail_height)}]
+            } else {
+                set sx [expr {-$row_strap_clear - $row_rail_height - $k * $rail_pitch}]
+                set x_low [expr {min($x_low, $sx)}]
+            }
+            lappend strap_x [list $net $sx]
+            incr k
+        }
+    }
+    foreach net [lsort -unique [concat {*}$top]] {
+        if {$net in [concat {*}$bottom] && $net ni $through && [lsearch -exact -index 0 $strap_x $net] < 0} {
+            error "shiprim: internal error, net $net has rails on both sides and no strap"
+        }
+    }
+
+    # rails, as {net level x0 x1} relative to the diffusion
+    set rails {}
+    foreach side {top bottom} levels [list $top $bottom] at [list $strip_at $gate_at] {
+        set i 0
+        foreach level $levels {
+            if {$side eq "top"} {
+                set ry [expr {$w + $row_top_clear + $i * $rail_pitch}]
+            } else {
+                set ry [expr {-$row_bottom_clear - $row_rail_height - $i * $rail_pitch}]
+            }
+            set spans {}
+            foreach net $level {
+                if {[llength $level] == 1} {
+                    set x0 0
+                    set x1 $length
+                } elseif {[dict exists $at $net]} {
+                    set xs [lsort -integer [dict get $at $net]]
+                    set x0 [expr {[lindex $xs 0] - $half_strip}]
+                    set x1 [expr {[lindex $xs end] + $half_strip}]
+                } else {
+                    error "shiprim: internal error, net $net shares a $side level but has nothing there"
+                }
+                foreach strap [lsearch -all -inline -exact -index 0 $strap_x $net] {
+                    set sx [lindex $strap 1]
+                    set x0 [expr {min($x0, $sx)}]
+                    set x1 [expr {max($x1, $sx + $row_rail_height)}]
+                }
+                lappend spans [list $x0 $x1 $net]
+            }
+            set previous ""
+            foreach span [lsort -integer -index 0 $spans] {
+                if {$previous ne "" && [lindex $span 0] - $previous < $row_rail_space} {
+                    error "shiprim: internal error, rails of level $i $side overlap"
+                }
+                set previous [lindex $span 1]
+                lassign $span x0 x1 net
+                lappend rails [list $side $net $x0 $ry $x1 [expr {$ry + $row_rail_height}]]
+            }
+            incr i
+        }
+    }
+    set stack_top [expr {$w + ([llength $top] ? $row_top_clear + [llength $top] * $rail_pitch - $row_rail_space : $endcap)}]
+    set stack_bottom [expr {[llength $bottom] ? -$row_bottom_clear - [llength $bottom] * $rail_pitch + $row_rail_space : -$endcap}]
 
     # bounding box relative to the diffusion
-    set y_low [expr {[llength $bottom] ? -$row_bottom_clear - [llength $bottom] * ($row_rail_height + $row_rail_space) + $row_rail_space : -$endcap}]
-    set y_high [expr {[llength $top] ? $w + $row_top_clear + [llength $top] * ($row_rail_height + $row_rail_space) - $row_rail_space : $w + $endcap}]
-    set x_low 0
-    set x_high $rail_end
+    set y_low $stack_bottom
+    set y_high $stack_top
     if {$type eq "pmos"} {
         set nw [rule_nm NW_c]
-        set x_low [expr {-$nw}]
-        set x_high [expr {max($rail_end, $length + $nw)}]
+        set x_low [expr {min($x_low, -$nw)}]
+        set x_high [expr {max($x_high, $length + $nw)}]
         set y_low [expr {min($y_low, -$nw)}]
         set y_high [expr {max($y_high, $w + $nw)}]
     }
@@ -117,7 +211,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
     }
     fill $diff $dx $dy [expr {$dx + $length}] [expr {$dy + $w}]
 
-    # gates
+    # gates, with a contact pad above each dummy bridged to its strips
     set finger 0
     foreach gx $gate_x {
         set x0 [expr {$dx + $gx}]
@@ -126,19 +220,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
         fill $fet $x0 $dy $x1 [expr {$dy + $w}]
         fill poly $x0 [expr {$dy - $endcap}] $x1 $dy
         fill poly $x0 [expr {$dy + $w}] $x1 [expr {$dy + $w + $endcap}]
-        set active [expr {$finger >= $dummies && $finger < $dummies + $nf}]
-        if {$active} {
-            # contact pad below and a Metal1 drop to the gate's rail
-            set net [lindex $gate_nets [expr {$finger - $dummies}]]
-            set pad_top [expr {$dy - $endcap}]
-            set pad_bottom [expr {$pad_top - 2 * $half_pad}]
-            fill poly [expr {$xc - $half_pad}] $pad_bottom [expr {$xc + $half_pad}] $pad_top
-            fill pc [expr {$xc - $half_cut}] [expr {$pad_bottom + [rule_nm Cnt_d]}] [expr {$xc + $half_cut}] [expr {$pad_top - [rule_nm Cnt_d]}]
-            set ry [expr {$dy + [dict get $rail_y bottom,$net]}]
-            fill metal1 [expr {$xc - $half_strip}] $ry [expr {$xc + $half_strip}] [expr {$pad_top - [rule_nm Cnt_d] + $m1_c1}]
-            fill via1 [expr {$xc - $half_via}] [expr {$ry + $v1_c1}] [expr {$xc + $half_via}] [expr {$ry + $row_rail_height - $v1_c1}]
-        } else {
-            # contact pad above, bridged to the flanking strips
+        if {$finger < $dummies || $finger >= $dummies + $nf} {
             set pad_bottom [expr {$dy + $w + $endcap}]
             set pad_top [expr {$pad_bottom + 2 * $half_pad}]
             fill poly [expr {$xc - $half_pad}] $pad_bottom [expr {$xc + $half_pad}] $pad_top
@@ -150,6 +232,25 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
         incr finger
     }
 
+    # gate contacts below, each with a Metal1 drop through the rail stack
+    foreach pad $pads {
+        lassign $pad px net first last
+        set xc [expr {$dx + $px}]
+        set pad_top [expr {$dy - $endcap}]
+        set pad_bottom [expr {$pad_top - 2 * $half_pad}]
+        set bar_left [expr {min($xc - $half_pad, $dx + [lindex $gate_x $first])}]
+        set bar_right [expr {max($xc + $half_pad, $dx + [lindex $gate_x $last] + $l)}]
+        fill poly $bar_left $pad_bottom $bar_right $pad_top
+        fill pc [expr {$xc - $half_cut}] [expr {$pad_bottom + [rule_nm Cnt_d]}] [expr {$xc + $half_cut}] [expr {$pad_top - [rule_nm Cnt_d]}]
+        fill metal1 [expr {$xc - $half_strip}] [expr {$dy + $stack_bottom}] [expr {$xc + $half_strip}] [expr {$pad_top - [rule_nm Cnt_d] + $m1_c1}]
+        foreach rail $rails {
+            lassign $rail side rnet rx0 ry0 rx1 ry1
+            if {$side eq "bottom" && $rnet eq $net && $dx + $rx0 <= $xc - $half_strip && $dx + $rx1 >= $xc + $half_strip} {
+                fill via1 [expr {$xc - $half_via}] [expr {$dy + $ry0 + $v1_c1}] [expr {$xc + $half_via}] [expr {$dy + $ry1 - $v1_c1}]
+            }
+        }
+    }
+
     # strips
     set dummy_top [expr {$dy + $w + $endcap + 2 * $half_pad - [rule_nm Cnt_d] + $m1_c1}]
     for {set j 0} {$j <= $count} {incr j} {
@@ -157,40 +258,44 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom} {
         set net [lindex $nets $j]
         fill $contact [expr {$xc - $half_cut}] [expr {$dy + $cnt_c}] [expr {$xc + $half_cut}] [expr {$dy + $w - $cnt_c}]
         set dummy_strip [expr {$j < $dummies || $j > $dummies + $nf}]
+        set bottom_end [expr {$dy + $cnt_c - $m1_c1}]
         if {$dummy_strip} {
             set top_end $dummy_top
         } else {
-            set ry [expr {$dy + [dict get $rail_y top,$net]}]
-            set top_end [expr {$ry + $row_rail_height}]
-            fill via1 [expr {$xc - $half_via}] [expr {$ry + $v1_c1}] [expr {$xc + $half_via}] [expr {$top_end - $v1_c1}]
+            set top_end [expr {$dy + $stack_top}]
+            set sides top
+            if {$net in $through} {
+                set bottom_end [expr {$dy + $stack_bottom}]
+                lappend sides bottom
+            }
+            foreach rail $rails {
+                lassign $rail side rnet rx0 ry0 rx1 ry1
+                if {$side in $sides && $rnet eq $net && $dx + $rx0 <= $xc - $half_strip && $dx + $rx1 >= $xc + $half_strip} {
+                    fill via1 [expr {$xc - $half_via}] [expr {$dy + $ry0 + $v1_c1}] [expr {$xc + $half_via}] [expr {$dy + $ry1 - $v1_c1}]
+                }
+            }
         }
-        fill metal1 [expr {$xc - $half_strip}] [expr {$dy + $cnt_c - $m1_c1}] [expr {$xc + $half_strip}] $top_end
+        fill metal1 [expr {$xc - $half_strip}] $bottom_end [expr {$xc + $half_strip}] $top_end
     }
 
     # rails, straps and labels
     set terminals [dict create]
-    dict for {key ry} $rail_y {
-        lassign [split $key ,] side net
-        set x_end [expr {$dx + $length}]
-        if {$net in $straps} {
-            set k [lsearch $straps $net]
-            set sx [expr {$dx + $length + $row_strap_clear + $k * ($row_rail_height + $row_rail_space)}]
-            set x_end [expr {$sx + $row_rail_height}]
-        }
-        set rect [list $dx [expr {$dy + $ry}] $x_end [expr {$dy + $ry + $row_rail_height}]]
+    foreach rail $rails {
+        lassign $rail side net rx0 ry0 rx1 ry1
+        set rect [list [expr {$dx + $rx0}] [expr {$dy + $ry0}] [expr {$dx + $rx1}] [expr {$dy + $ry1}]]
         fill metal2 {*}$rect
         dict lappend terminals $net [list metal2 $rect]
     }
-    foreach net $straps {
-        set k [lsearch $straps $net]
-        set sx [expr {$dx + $length + $row_strap_clear + $k * ($row_rail_height + $row_rail_space)}]
-        set y_top [expr {$dy + [dict get $rail_y top,$net]}]
-        set y_bottom [expr {$dy + [dict get $rail_y bottom,$net]}]
-        set rect [list $sx $y_bottom [expr {$sx + $row_rail_height}] [expr {$y_top + $row_rail_height}]]
+    foreach strap $strap_x {
+        lassign $strap net sx
+        set rect [list [expr {$dx + $sx}] [expr {$dy + $stack_bottom}] [expr {$dx + $sx + $row_rail_height}] [expr {$dy + $stack_top}]]
         fill metal3 {*}$rect
-        foreach yr [list $y_top $y_bottom] {
-            fill via2 [expr {$sx + [rule_nm Vn_c1]}] [expr {$yr + [rule_nm Vn_c1]}] \
-                [expr {$sx + $row_rail_height - [rule_nm Vn_c1]}] [expr {$yr + $row_rail_height - [rule_nm Vn_c1]}]
+        foreach rail $rails {
+            lassign $rail side rnet rx0 ry0 rx1 ry1
+            if {$rnet eq $net} {
+                fill via2 [expr {$dx + $sx + $vn_c1}] [expr {$dy + $ry0 + $vn_c1}] \
+                    [expr {$dx + $sx + $row_rail_height - $vn_c1}] [expr {$dy + $ry1 - $vn_c1}]
+            }
         }
         dict lappend terminals $net [list metal3 $rect]
     }

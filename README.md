@@ -33,6 +33,7 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 |---|---|
 | `magic/` | the `shiprim` Tcl package: `rules.tcl` (rule values), `primitives/`, `cells/` and the cell builder `build.tcl` |
 | `netlist/` | writes each primitive test cell's schematic netlist from its parameters |
+| `check/` | the project's own checks, such as the balance of matched nets after extraction |
 | `signoff/` | the configuration `dldo.toml`, the locked limits and the pending list |
 | `tests/` | tcltest suite, its list of known misses, and the planted faults |
 | `doc/` | the primitives, the design review table and run records |
