@@ -30,6 +30,21 @@ proc shiprim::row_geometry {w l count} {
     return [dict create pitch $pitch gates $gates centres $centres length $length end $end]
 }
 
+# A Via1 from a vertical Metal1 strip at x onto every rail of its own net
+# that it crosses on the given sides.
+proc shiprim::rail_vias {rails sides net x dx dy} {
+    set half_strip [expr {([rule_nm V1_a] + 2 * [nm $shiprim::via_border]) / 2 + [rule_nm V1_c]}]
+    set half_via [expr {[rule_nm V1_a] / 2 + [nm $shiprim::via_border]}]
+    set v1_c1 [rule_nm V1_c1]
+    foreach rail $rails {
+        lassign $rail side rnet x0 y0 x1 y1
+        if {$side in $sides && $rnet eq $net && $x0 <= $x - $half_strip && $x1 >= $x + $half_strip} {
+            fill via1 [expr {$dx + $x - $half_via}] [expr {$dy + $y0 + $v1_c1}] \
+                [expr {$dx + $x + $half_via}] [expr {$dy + $y1 - $v1_c1}]
+        }
+    }
+}
+
 # One row of gate fingers on one diffusion. Gates run vertically and every
 # source and drain strip is contacted along its width. Strip nets go up to
 # Metal2 rails above the row and gate nets go down to Metal2 rails below it.
@@ -85,12 +100,10 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
 
     set half_cut [expr {[rule_nm Cnt_a] / 2}]
     set half_strip [expr {([rule_nm V1_a] + 2 * [nm $shiprim::via_border]) / 2 + [rule_nm V1_c]}]
-    set half_via [expr {[rule_nm V1_a] / 2 + [nm $shiprim::via_border]}]
     set half_pad [expr {[rule_nm Cnt_a] / 2 + [rule_nm Cnt_d]}]
     set endcap [rule_nm Gat_c]
     set cnt_c [rule_nm Cnt_c]
     set m1_c1 [rule_nm M1_c1]
-    set v1_c1 [rule_nm V1_c1]
     set vn_c1 [rule_nm Vn_c1]
 
     # centres of the active strips and gates, for each net
@@ -148,7 +161,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
         }
     }
 
-    # rails, as {net level x0 x1} relative to the diffusion
+    # rails, as {side net x0 y0 x1 y1} relative to the diffusion
     set rails {}
     foreach side {top bottom} levels [list $top $bottom] at [list $strip_at $gate_at] {
         set i 0
@@ -243,12 +256,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
         fill poly $bar_left $pad_bottom $bar_right $pad_top
         fill pc [expr {$xc - $half_cut}] [expr {$pad_bottom + [rule_nm Cnt_d]}] [expr {$xc + $half_cut}] [expr {$pad_top - [rule_nm Cnt_d]}]
         fill metal1 [expr {$xc - $half_strip}] [expr {$dy + $stack_bottom}] [expr {$xc + $half_strip}] [expr {$pad_top - [rule_nm Cnt_d] + $m1_c1}]
-        foreach rail $rails {
-            lassign $rail side rnet rx0 ry0 rx1 ry1
-            if {$side eq "bottom" && $rnet eq $net && $dx + $rx0 <= $xc - $half_strip && $dx + $rx1 >= $xc + $half_strip} {
-                fill via1 [expr {$xc - $half_via}] [expr {$dy + $ry0 + $v1_c1}] [expr {$xc + $half_via}] [expr {$dy + $ry1 - $v1_c1}]
-            }
-        }
+        rail_vias $rails bottom $net [expr {$xc - $dx}] $dx $dy
     }
 
     # strips
@@ -268,12 +276,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
                 set bottom_end [expr {$dy + $stack_bottom}]
                 lappend sides bottom
             }
-            foreach rail $rails {
-                lassign $rail side rnet rx0 ry0 rx1 ry1
-                if {$side in $sides && $rnet eq $net && $dx + $rx0 <= $xc - $half_strip && $dx + $rx1 >= $xc + $half_strip} {
-                    fill via1 [expr {$xc - $half_via}] [expr {$dy + $ry0 + $v1_c1}] [expr {$xc + $half_via}] [expr {$dy + $ry1 - $v1_c1}]
-                }
-            }
+            rail_vias $rails $sides $net [expr {$xc - $dx}] $dx $dy
         }
         fill metal1 [expr {$xc - $half_strip}] $bottom_end [expr {$xc + $half_strip}] $top_end
     }
