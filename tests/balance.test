@@ -108,6 +108,10 @@ test balance-gate-past-b {gate B loaded 6 percent more fails} -body {
     unequal [case gate_past_b] $::both
 } -result {{{wiring to S|S} GA GB}}
 
+test balance-gates-not-asked {without the gate pair a gate's own load is compared on both outputs} -body {
+    unequal [case gate_past_a] {{OA OB}}
+} -result {{{wiring to GA|GA} OA OB} {{wiring to GB|GB} OA OB}}
+
 test balance-gates-unpaired {without the gate pair each gate is compared with itself} -body {
     unequal [case balanced] {{OA OB}}
 } -result {{{wiring to GA|GA} OA OB} {{wiring to GB|GB} OA OB}}
