@@ -13,7 +13,8 @@ proc balance::lookup {dictionary key fallback} {
 
 # READING
 # A flat netlist as Magic writes it through signoff extract: devices,
-# wiring capacitors and the two resistors that tie a floating substrate.
+# wiring capacitors and the two resistors that tie a floating substrate
+# to ground.
 # Any other line stops the check, so nothing is skipped unread.
 
 proc balance::number {text} {
@@ -90,7 +91,7 @@ proc balance::read {path} {
             }
             r* {
                 lassign $words name a b
-                if {$state ne "inside" || [llength $words] != 4 || "untied_substrate" ni [list $a $b]} {
+                if {$state ne "inside" || [llength $words] != 4 || [lsort [list $a $b]] ne {0 untied_substrate}} {
                     error "$where: a resistor in the wiring, which this check does not handle: $line"
                 }
             }

@@ -160,6 +160,10 @@ test balance-wiring-resistor {a resistor in the wiring stops the check} -body {
     refused [case wiring_resistor] $::both
 } -result {a resistor in the wiring, which this check does not handle: R0 OA OA_1 12.5}
 
+test balance-substrate-resistor-to-net {a substrate resistor to a net other than ground stops the check} -body {
+    refused [case substrate_resistor_to_net] $::both
+} -result {a resistor in the wiring, which this check does not handle: R0 untied_substrate OB 1m}
+
 test balance-no-diffusion {a device without diffusion figures stops the check} -body {
     refused [case no_diffusion] $::both
 } -result {device X0 has no ad}

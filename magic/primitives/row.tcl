@@ -30,10 +30,16 @@ proc shiprim::row_geometry {w l count} {
     return [dict create pitch $pitch gates $gates centres $centres length $length end $end]
 }
 
+# Half the width of a Metal1 strip or drop, which holds a Via1 with its
+# V1.c enclosure.
+proc shiprim::strip_half_width {} {
+    expr {([rule_nm V1_a] + 2 * [nm $shiprim::via_border]) / 2 + [rule_nm V1_c]}
+}
+
 # A Via1 from a vertical Metal1 strip at x onto every rail of its own net
 # that it crosses on the given sides.
 proc shiprim::rail_vias {rails sides net x dx dy} {
-    set half_strip [expr {([rule_nm V1_a] + 2 * [nm $shiprim::via_border]) / 2 + [rule_nm V1_c]}]
+    set half_strip [strip_half_width]
     set half_via [expr {[rule_nm V1_a] / 2 + [nm $shiprim::via_border]}]
     set v1_c1 [rule_nm V1_c1]
     foreach rail $rails {
@@ -99,7 +105,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
     }
 
     set half_cut [expr {[rule_nm Cnt_a] / 2}]
-    set half_strip [expr {([rule_nm V1_a] + 2 * [nm $shiprim::via_border]) / 2 + [rule_nm V1_c]}]
+    set half_strip [strip_half_width]
     set half_pad [expr {[rule_nm Cnt_a] / 2 + [rule_nm Cnt_d]}]
     set endcap [rule_nm Gat_c]
     set cnt_c [rule_nm Cnt_c]
