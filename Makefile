@@ -7,8 +7,13 @@ HOME := $(abspath $(BUILD))/home
 export PDK_ROOT PDK HOME
 
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+# The kit's xschemrc appends XSCHEM_USER_LIBRARY_PATH to its symbol path,
+# which is how the testbenches find comparator.sym.
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x \
+          --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := test_via_stack test_mos test_common_centroid_pair test_common_centroid_pair_large \
-         test_cross_coupled_latch test_cross_coupled_latch_large test_ptap_ring test_nwell_ring
+         test_cross_coupled_latch test_cross_coupled_latch_large test_ptap_ring test_nwell_ring \
+         comparator
 PRIMITIVES := $(wildcard magic/*.tcl magic/primitives/*.tcl magic/cells/*.tcl)
 
 .PHONY: all layouts netlists benches test signoff clean
@@ -27,17 +32,32 @@ $(BUILD)/gds/%.gds: $(PRIMITIVES) | $(HOME)/.xschem
 		|| { cat $(BUILD)/log/$*.magic.log; exit 1; }
 	test -s $@
 
+# The comparator's layout takes its sizes from the schematic's netlist.
+$(BUILD)/gds/comparator.gds: $(BUILD)/netlist/comparator.spice
+
 # NETLISTS
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
-netlists: $(NETLISTS)
+TEST_CELLS := $(filter test_%,$(CELLS))
+NETLISTS := $(TEST_CELLS:%=$(BUILD)/netlist/%.spice)
+netlists: $(NETLISTS) $(BUILD)/netlist/comparator.spice
 
 $(NETLISTS) &: netlist/test_cells.tcl magic/cells/test_cells.tcl | $(HOME)/.xschem
 	tclsh netlist/test_cells.tcl $(BUILD)/netlist
 	for f in $(NETLISTS); do test -s $$f || exit 1; done
 
+$(BUILD)/netlist/comparator.spice: xschem/comparator.sch xschem/comparator.sym | $(HOME)/.xschem
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
+	grep -qx '.subckt comparator clock vref sense decision VIN VSS' $@
+
 # BENCHES
-# No bench belongs to a primitive; the comparator brings the first.
-benches:
+BENCHES := comparator comparator_offset
+benches: $(BENCHES:%=$(BUILD)/bench/%.spice)
+
+$(BUILD)/bench/%.spice: xschem/tb/%.sch xschem/comparator.sch xschem/comparator.sym | $(HOME)/.xschem
+	mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	grep -q '^xdut .* comparator$$' $@
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(@D)/
 
 # EXTRACTED NETLISTS
 # The balance tests read the netlists that signoff extracts, which always
@@ -51,7 +71,7 @@ $(EXTRACTED) &: $(BALANCED:%=$(BUILD)/gds/%.gds) $(NETLISTS)
 	for f in $(EXTRACTED); do test -s $$f || exit 1; done
 
 # TESTS
-test: $(EXTRACTED) | $(HOME)/.xschem
+test: $(EXTRACTED) benches | $(HOME)/.xschem
 	$(MAGIC) tests/all.tcl
 
 # SIGNOFF

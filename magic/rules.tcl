@@ -27,6 +27,7 @@ namespace eval shiprim {
         V1_c1   0.05
 
         Mn_a    0.20
+        M3_b    0.21
         Mn_d    0.144
 
         Vn_a    0.19
