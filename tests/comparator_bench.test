@@ -66,7 +66,9 @@ proc bench::run {name standin {parameters {}} {edit {}}} {
     file mkdir $folder
     file copy $bench::spiceinit $folder
     set deck "* $name with the stand-in $standin\n"
-    if {$standin ne ""} {
+    if {[string match cell* $standin]} {
+        append deck [cell_header [lindex $standin 1]]
+    } elseif {$standin ne ""} {
         append deck [read_text [file join $bench::cases $standin.spice]] \n
     }
     dict for {parameter value} $parameters {
@@ -93,9 +95,22 @@ proc bench::run {name standin {parameters {}} {edit {}}} {
             lappend errors [string trim $line]
         }
     }
-    set result [dict create code $code figures $figures errors $errors]
+    set result [dict create code $code figures $figures errors $errors folder $folder]
     dict set done $key $result
     return $result
+}
+
+# The comparator as drawn in the schematic, at the typical corner, with the
+# mismatch of one fixed seed where SEED is given.
+proc bench::cell_header {seed} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
+    set netlist [file join $layout::root build netlist comparator.spice]
+    if {$seed eq ""} {
+        set text ".lib $models mos_tt\n"
+    } else {
+        set text ".lib $models mos_tt_mismatch\n.option seed=$seed\n"
+    }
+    append text ".temp 27\n.include $netlist\n"
 }
 
 # One figure, rounded to DIGITS decimals, or why there is none.
@@ -245,7 +260,7 @@ test comparator-bench-high-level-enough {a high level of 91 percent of VIN is} -
 } -result 0
 
 # OFFSET
-# The bisection ends 7.8 uV wide, so the offset is found within 0.01 mV.
+# The bisection ends 31 uV wide, so the offset is found within 16 uV.
 
 foreach {name offset} {
     positive 2.5m
@@ -256,7 +271,7 @@ foreach {name offset} {
 } {
     test comparator-bench-offset-$name "offset of $offset" -body {
         bench::within [bench::figure comparator_offset behavioural [list standin_offset $offset] offset_mv 4] \
-            [expr {[string map {m e-3} $offset] * 1e3}] 0.01
+            [expr {[string map {m e-3} $offset] * 1e3}] 0.016
     } -result ok
 }
 
@@ -280,7 +295,7 @@ test comparator-bench-offset-high-level-short {a high level of 89 percent of VIN
 } -result failed
 
 test comparator-bench-offset-high-level-enough {a high level of 91 percent of VIN} -body {
-    bench::within [bench::figure comparator_offset behavioural {standin_high 0.91 standin_offset 2.5m} offset_mv 4] 2.5 0.01
+    bench::within [bench::figure comparator_offset behavioural {standin_high 0.91 standin_offset 2.5m} offset_mv 4] 2.5 0.016
 } -result ok
 
 # RUNS THAT MUST FAIL
@@ -322,6 +337,75 @@ foreach name {comparator comparator_offset} {
         bench::verdict $name behavioural {} truncate
     } -result failed
 }
+
+# REAL CELL
+# The schematic of the comparator itself, at tt. One mismatch sample's
+# offset by bisection is held against a slow ramp of the sense input, both
+# with ideal sources on the inputs, and the 1 mV delay that meas prints
+# against one read off the waveform. Seed 4 gives an offset of about 5 mV,
+# large enough for a factor of 2 or a swapped sign to show.
+
+set offset_seed 4
+
+proc bench::ramp {text} {
+    return "* ramp\n[read_text [file join $layout::root tests cases comparator_methods ramp.spice]]"
+}
+
+proc bench::stiff {text} {
+    regsub {\nRreference reference vref 10k[^\n]*} $text "\nRreference reference vref 1" text
+    regsub {\nRsense lead sense 600[^\n]*} $text "\nRsense lead sense 1" text
+    return $text
+}
+
+test comparator-bench-offset-against-ramp {bisection and a slow ramp find one offset} -body {
+    set result [bench::run comparator_offset [list cell $offset_seed] {} bench::stiff]
+    set bisection [format %.4f [dict get $result figures offset_mv]]
+    set result [bench::run comparator_offset [list cell $offset_seed] {} bench::ramp]
+    set log [bench::read_text [file join [dict get $result folder] run.log]]
+    if {![regexp {ramp_offset_mv = (\S+)} $log -> ramp]} {
+        return "the ramp printed no offset: [lindex [dict get $result errors] 0]"
+    }
+    list [expr {abs($bisection) > 2 ? "large enough" : "offset $bisection mV is too small to tell"}] \
+        [bench::within $bisection $ramp 0.3]
+} -result {{large enough} ok}
+
+# Linear interpolation of the first rising crossing of LEVEL after T0.
+proc bench::crossing {times values level t0} {
+    set previous_t ""
+    foreach t $times v $values {
+        if {$t >= $t0 && $previous_t ne "" && $previous_v < $level && $v >= $level} {
+            return [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "no rising crossing of $level after $t0"
+}
+
+proc bench::with_waveform {text} {
+    string map {"tran 5p 171n\n" "tran 5p 171n\nwrdata waveform.txt v(clock) v(decision)\n"} $text
+}
+
+test comparator-bench-delay-against-waveform {the rise delay at 1 mV read off the waveform} -body {
+    set result [bench::run comparator cell {} bench::with_waveform]
+    set printed [dict get $result figures delay_rise_1mv_ps]
+    set channel [open [file join [dict get $result folder] waveform.txt]]
+    set times {}
+    set clock {}
+    set decision {}
+    foreach line [split [read $channel] \n] {
+        if {[llength $line] == 4} {
+            lassign $line t c - d
+            lappend times $t
+            lappend clock $c
+            lappend decision $d
+        }
+    }
+    close $channel
+    set edge [bench::crossing $times $clock 0.6 11e-9]
+    set held [bench::crossing $times $decision 0.6 $edge]
+    bench::within [expr {($held - $edge) * 1e12}] $printed 1
+} -result ok
 
 test comparator-bench-missing-deck {a bench that was never netlisted} -body {
     bench::verdict comparator_missing behavioural

@@ -16,7 +16,7 @@ T {SUPPLY AND CLOCK} -40 -300 0 0 0.4 0.4 {}
 C {vsource.sym} 0 -200 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 0 -230 0 0 {name=l7 sig_type=std_logic lab=vin}
 C {gnd.sym} 0 -170 0 0 {name=g8 lab=0}
-C {vsource.sym} 160 -200 0 0 {name=Vclock value="pulse(0 \{vdd\} 1n 50p 50p 1.2n 10n)" savecurrent=false}
+C {vsource.sym} 160 -200 0 0 {name=Vclock value="pulse(0 \{vdd\} 1n 50p 50p 1.2n 5n)" savecurrent=false}
 C {lab_pin.sym} 160 -230 0 0 {name=l9 sig_type=std_logic lab=clock}
 C {gnd.sym} 160 -170 0 0 {name=g10 lab=0}
 T {VREF, 10 kOhm with 5 pF} -40 -40 0 0 0.4 0.4 {}
@@ -45,8 +45,8 @@ C {gnd.sym} 480 330 0 0 {name=g24 lab=0}
 T {COMPARISON} -40 520 0 0 0.4 0.4 {}
 T {Each comparison starts from the operating point with the clock low.
 The first evaluation, at 1 ns, sees sense - vref = +30 mV and decides low.
-The second, at 11 ns, sees the trial value, and the held decision is read at 15.5 ns.
-The offset is the trial value at which the decision flips, halved down to 7.8 uV.} -40 560 0 0 0.3 0.3 {}
+The second, at 6 ns, sees the trial value, and the held decision is read at 8.5 ns.
+The offset is the trial value at which the decision flips, halved down to 31 uV.} -40 560 0 0 0.3 0.3 {}
 C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 trial=0
 .csparam supply=\{vdd\}
 .lib cornerMOSlv.lib mos_tt
@@ -61,7 +61,7 @@ save v(decision)
 let lower = -32m
 let upper = 32m
 let step = 0
-repeat 15
+repeat 13
   if step eq 0
     let trial = lower
   else
@@ -73,9 +73,9 @@ repeat 15
   end
   alterparam trial = $&trial
   reset
-  tran 5p 16n
+  tran 10p 9n
   let held = 1e30
-  meas tran held find v(decision) at=15.5n
+  meas tran held find v(decision) at=8.5n
   if held gt 1e29
     echo Error: no decision at a trial of $&trial V
     quit 1

@@ -1,15 +1,12 @@
-* The sense target climbs by one step per clock cycle, and the offset lies
+* The sense input climbs by one step per clock cycle, and the offset lies
 * between the last cycle that decides high and the first that decides low.
+* Both inputs come from ideal sources, since through the bench's networks
+* the kicks of a long run of equal decisions would add up on vref.
 xdut clock vref sense decision vin 0 comparator
 Vsupply vin 0 {vdd}
 Vclock clock 0 pulse(0 {vdd} 1n 50p 50p 1.2n 5n)
-Vreference reference 0 {reference}
-Rreference reference vref 10k
-Creference vref 0 5p
-Vtarget target 0 pwl(0 {reference+first} 1n {reference+first} {1n+cycles*5n} {reference+first+cycles*step})
-Bsense lead 0 V = v(target) + 3n * ddt(v(target))
-Rsense lead sense 600
-Csense sense 0 5p
+Vreference vref 0 {reference}
+Vsense sense 0 pwl(0 {reference+first} 1n {reference+first} {1n+cycles*5n} {reference+first+cycles*step})
 .param vdd=1.2 reference=0.9 first=-8m step=0.2m cycles=80
 .csparam supply={vdd}
 .csparam reference={reference}
@@ -52,8 +49,7 @@ if first_low lt 1
   echo Error: the decision never went from high to low on the ramp
   quit 1
 end
-* The sense node follows the target exactly, so each cycle compares the
-* target's value at its clock edge.
+* Each cycle compares the value of sense at its clock edge.
 let crossing = first + step * (first_low - 0.5) + step * 0.005
 let ramp_offset_mv = 1e3 * crossing
 print ramp_offset_mv flips last_high first_low
