@@ -319,38 +319,6 @@ N 1780 200 1760 200 {lab=o1}
 C {lab_pin.sym} 1760 200 0 0 {name=l71 sig_type=std_logic lab=o1}
 N 1820 200 1920 200 {lab=VSS}
 C {lab_pin.sym} 1920 200 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Msetp
-l=0.13u
-w=6u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 2120 -30 2120 -50 {lab=VIN}
-C {lab_pin.sym} 2120 -50 0 1 {name=l73 sig_type=std_logic lab=VIN}
-N 2120 30 2120 50 {lab=set}
-C {lab_pin.sym} 2120 50 0 1 {name=l74 sig_type=std_logic lab=set}
-N 2080 0 2060 0 {lab=ob1}
-C {lab_pin.sym} 2060 0 0 0 {name=l75 sig_type=std_logic lab=ob1}
-N 2120 0 2220 0 {lab=VIN}
-C {lab_pin.sym} 2220 0 0 1 {name=l76 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=Msetn
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 2120 170 2120 150 {lab=set}
-C {lab_pin.sym} 2120 150 0 1 {name=l77 sig_type=std_logic lab=set}
-N 2120 230 2120 250 {lab=VSS}
-C {lab_pin.sym} 2120 250 0 1 {name=l78 sig_type=std_logic lab=VSS}
-N 2080 200 2060 200 {lab=ob1}
-C {lab_pin.sym} 2060 200 0 0 {name=l79 sig_type=std_logic lab=ob1}
-N 2120 200 2220 200 {lab=VSS}
-C {lab_pin.sym} 2220 200 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Mbuffer2p
 l=0.13u
 w=0.5u
@@ -383,7 +351,9 @@ N 1780 600 1760 600 {lab=o2}
 C {lab_pin.sym} 1760 600 0 0 {name=l87 sig_type=std_logic lab=o2}
 N 1820 600 1920 600 {lab=VSS}
 C {lab_pin.sym} 1920 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=Mresetp
+T {SR LATCH} 2440 -160 0 0 0.5 0.5 {}
+T {decision = NAND(ob1, decisionb)} 2440 -110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=Mdecisionp1
 l=0.13u
 w=6u
 ng=2
@@ -391,58 +361,24 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 2120 370 2120 350 {lab=VIN}
-C {lab_pin.sym} 2120 350 0 1 {name=l89 sig_type=std_logic lab=VIN}
-N 2120 430 2120 450 {lab=reset}
-C {lab_pin.sym} 2120 450 0 1 {name=l90 sig_type=std_logic lab=reset}
-N 2080 400 2060 400 {lab=ob2}
-C {lab_pin.sym} 2060 400 0 0 {name=l91 sig_type=std_logic lab=ob2}
-N 2120 400 2220 400 {lab=VIN}
-C {lab_pin.sym} 2220 400 0 1 {name=l92 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=Mresetn
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 2120 570 2120 550 {lab=reset}
-C {lab_pin.sym} 2120 550 0 1 {name=l93 sig_type=std_logic lab=reset}
-N 2120 630 2120 650 {lab=VSS}
-C {lab_pin.sym} 2120 650 0 1 {name=l94 sig_type=std_logic lab=VSS}
-N 2080 600 2060 600 {lab=ob2}
-C {lab_pin.sym} 2060 600 0 0 {name=l95 sig_type=std_logic lab=ob2}
-N 2120 600 2220 600 {lab=VSS}
-C {lab_pin.sym} 2220 600 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {SR LATCH} 2440 -160 0 0 0.5 0.5 {}
-T {decision = NOR(reset, decisionb)} 2440 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=Mdecisionp1
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
 N 2520 -30 2520 -50 {lab=VIN}
 C {lab_pin.sym} 2520 -50 0 1 {name=l97 sig_type=std_logic lab=VIN}
-N 2520 30 2520 50 {lab=a1}
-C {lab_pin.sym} 2520 50 0 1 {name=l98 sig_type=std_logic lab=a1}
-N 2480 0 2460 0 {lab=reset}
-C {lab_pin.sym} 2460 0 0 0 {name=l99 sig_type=std_logic lab=reset}
+N 2520 30 2520 50 {lab=decision}
+C {lab_pin.sym} 2520 50 0 1 {name=l98 sig_type=std_logic lab=decision}
+N 2480 0 2460 0 {lab=ob1}
+C {lab_pin.sym} 2460 0 0 0 {name=l99 sig_type=std_logic lab=ob1}
 N 2520 0 2620 0 {lab=VIN}
 C {lab_pin.sym} 2620 0 0 1 {name=l100 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=Mdecisionp2
 l=0.13u
-w=8u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 2520 170 2520 150 {lab=a1}
-C {lab_pin.sym} 2520 150 0 1 {name=l101 sig_type=std_logic lab=a1}
+N 2520 170 2520 150 {lab=VIN}
+C {lab_pin.sym} 2520 150 0 1 {name=l101 sig_type=std_logic lab=VIN}
 N 2520 230 2520 250 {lab=decision}
 C {lab_pin.sym} 2520 250 0 1 {name=l102 sig_type=std_logic lab=decision}
 N 2480 200 2460 200 {lab=decisionb}
@@ -457,12 +393,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2520 370 2520 350 {lab=decision}
-C {lab_pin.sym} 2520 350 0 1 {name=l105 sig_type=std_logic lab=decision}
+N 2520 370 2520 350 {lab=a1}
+C {lab_pin.sym} 2520 350 0 1 {name=l105 sig_type=std_logic lab=a1}
 N 2520 430 2520 450 {lab=VSS}
 C {lab_pin.sym} 2520 450 0 1 {name=l106 sig_type=std_logic lab=VSS}
-N 2480 400 2460 400 {lab=reset}
-C {lab_pin.sym} 2460 400 0 0 {name=l107 sig_type=std_logic lab=reset}
+N 2480 400 2460 400 {lab=ob1}
+C {lab_pin.sym} 2460 400 0 0 {name=l107 sig_type=std_logic lab=ob1}
 N 2520 400 2620 400 {lab=VSS}
 C {lab_pin.sym} 2620 400 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=Mdecisionn2
@@ -475,16 +411,16 @@ spiceprefix=X
 }
 N 2820 370 2820 350 {lab=decision}
 C {lab_pin.sym} 2820 350 0 1 {name=l109 sig_type=std_logic lab=decision}
-N 2820 430 2820 450 {lab=VSS}
-C {lab_pin.sym} 2820 450 0 1 {name=l110 sig_type=std_logic lab=VSS}
+N 2820 430 2820 450 {lab=a1}
+C {lab_pin.sym} 2820 450 0 1 {name=l110 sig_type=std_logic lab=a1}
 N 2780 400 2760 400 {lab=decisionb}
 C {lab_pin.sym} 2760 400 0 0 {name=l111 sig_type=std_logic lab=decisionb}
 N 2820 400 2920 400 {lab=VSS}
 C {lab_pin.sym} 2920 400 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {decisionb = NOR(set, decision)} 3040 -110 0 0 0.3 0.3 {}
+T {decisionb = NAND(ob2, decision)} 3040 -110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=Mcomplementp1
 l=0.13u
-w=8u
+w=6u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -492,22 +428,22 @@ spiceprefix=X
 }
 N 3120 -30 3120 -50 {lab=VIN}
 C {lab_pin.sym} 3120 -50 0 1 {name=l113 sig_type=std_logic lab=VIN}
-N 3120 30 3120 50 {lab=b1}
-C {lab_pin.sym} 3120 50 0 1 {name=l114 sig_type=std_logic lab=b1}
-N 3080 0 3060 0 {lab=set}
-C {lab_pin.sym} 3060 0 0 0 {name=l115 sig_type=std_logic lab=set}
+N 3120 30 3120 50 {lab=decisionb}
+C {lab_pin.sym} 3120 50 0 1 {name=l114 sig_type=std_logic lab=decisionb}
+N 3080 0 3060 0 {lab=ob2}
+C {lab_pin.sym} 3060 0 0 0 {name=l115 sig_type=std_logic lab=ob2}
 N 3120 0 3220 0 {lab=VIN}
 C {lab_pin.sym} 3220 0 0 1 {name=l116 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 200 0 0 {name=Mcomplementp2
 l=0.13u
-w=8u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 3120 170 3120 150 {lab=b1}
-C {lab_pin.sym} 3120 150 0 1 {name=l117 sig_type=std_logic lab=b1}
+N 3120 170 3120 150 {lab=VIN}
+C {lab_pin.sym} 3120 150 0 1 {name=l117 sig_type=std_logic lab=VIN}
 N 3120 230 3120 250 {lab=decisionb}
 C {lab_pin.sym} 3120 250 0 1 {name=l118 sig_type=std_logic lab=decisionb}
 N 3080 200 3060 200 {lab=decision}
@@ -522,12 +458,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 3120 370 3120 350 {lab=decisionb}
-C {lab_pin.sym} 3120 350 0 1 {name=l121 sig_type=std_logic lab=decisionb}
+N 3120 370 3120 350 {lab=b1}
+C {lab_pin.sym} 3120 350 0 1 {name=l121 sig_type=std_logic lab=b1}
 N 3120 430 3120 450 {lab=VSS}
 C {lab_pin.sym} 3120 450 0 1 {name=l122 sig_type=std_logic lab=VSS}
-N 3080 400 3060 400 {lab=set}
-C {lab_pin.sym} 3060 400 0 0 {name=l123 sig_type=std_logic lab=set}
+N 3080 400 3060 400 {lab=ob2}
+C {lab_pin.sym} 3060 400 0 0 {name=l123 sig_type=std_logic lab=ob2}
 N 3120 400 3220 400 {lab=VSS}
 C {lab_pin.sym} 3220 400 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 400 0 0 {name=Mcomplementn2
@@ -540,8 +476,8 @@ spiceprefix=X
 }
 N 3420 370 3420 350 {lab=decisionb}
 C {lab_pin.sym} 3420 350 0 1 {name=l125 sig_type=std_logic lab=decisionb}
-N 3420 430 3420 450 {lab=VSS}
-C {lab_pin.sym} 3420 450 0 1 {name=l126 sig_type=std_logic lab=VSS}
+N 3420 430 3420 450 {lab=b1}
+C {lab_pin.sym} 3420 450 0 1 {name=l126 sig_type=std_logic lab=b1}
 N 3380 400 3360 400 {lab=decision}
 C {lab_pin.sym} 3360 400 0 0 {name=l127 sig_type=std_logic lab=decision}
 N 3420 400 3520 400 {lab=VSS}

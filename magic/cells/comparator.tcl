@@ -61,17 +61,15 @@ proc size_of {group key} {
 }
 
 # Each logic column as {name kind input output nmos pmos}, left to right,
-# with each device as {w nf}. The decision latch is two NOR gates, each
+# with each device as {w nf}. The decision latch is two NAND gates, each
 # drawn as two columns.
 set columns {}
 foreach {name kind input output nmos pmos} {
     buffer1        inverter o1        ob1       Mbuffer1n     Mbuffer1p
-    set_inverter   inverter ob1       set       Msetn         Msetp
-    nor1_a         nor_a    reset     decision  Mdecisionn1   Mdecisionp1
-    nor1_b         nor_b    decisionb decision  Mdecisionn2   Mdecisionp2
-    nor2_b         nor_b    decision  decisionb Mcomplementn2 Mcomplementp2
-    nor2_a         nor_a    set       decisionb Mcomplementn1 Mcomplementp1
-    reset_inverter inverter ob2       reset     Mresetn       Mresetp
+    nand1_a        nand_a   ob1       decision  Mdecisionn1   Mdecisionp1
+    nand1_b        nand_b   decisionb decision  Mdecisionn2   Mdecisionp2
+    nand2_b        nand_b   decision  decisionb Mcomplementn2 Mcomplementp2
+    nand2_a        nand_a   ob2       decisionb Mcomplementn1 Mcomplementp1
     buffer2        inverter o2        ob2       Mbuffer2n     Mbuffer2p
     clock_inverter inverter clock     clockb    Mclockn       Mclockp
 } {
@@ -152,6 +150,9 @@ proc wiring::jumper {net x y0 y1} {
             }
             if {$layer eq "metal3" && $other eq $net && $rx0 < $jx1 && $rx1 > $jx0 && $ry0 < $jy1 && $ry1 > $jy0} {
                 incr landed
+            } elseif {$layer eq "metal3" && $other eq $net && $rx0 < $jx1 + $space && $rx1 > $jx0 - $space
+                    && $ry0 < $jy1 + $space && $ry1 > $jy0 - $space} {
+                error "wiring: jumper of $net at $x leaves a notch under [expr {$space / 1000.0}] um to its own Metal3"
             }
             if {$other eq $net && $layer eq "metal2" && $rx0 <= $jx0 && $rx1 >= $jx1 && $ry0 >= $jy0 && $ry1 <= $jy1} {
                 cut via2 $jx0 $ry0 $jx1 $ry1
@@ -240,13 +241,17 @@ proc bridge {net left right {index 0}} {
 
 # PLACEMENT
 # A group is drawn once in a scratch cell to learn its size, then placed.
-proc measure {primitive args} {
+proc measured {primitive args} {
     set here [cellname list self]
     load comparator_measure -silent
     set result [shiprim::$primitive {*}$args]
     load $here -silent
     cellname delete comparator_measure
-    lassign [dict get $result bbox] x0 y0 x1 y1
+    return $result
+}
+
+proc measure {primitive args} {
+    lassign [dict get [measured $primitive {*}$args] bbox] x0 y0 x1 y1
     return [list [shiprim::nm [expr {$x1 - $x0}]] [shiprim::nm [expr {$y1 - $y0}]]]
 }
 
@@ -275,7 +280,7 @@ set gap 700
 set row_gap 700
 set ring_width 0.6
 set lane 1000
-set stop_lane 4800
+set stop_lane 1220
 set tail2_lane 2200
 
 proc group_args {group type} {
@@ -285,8 +290,9 @@ proc group_args {group type} {
 # CORE NMOS
 # From the bottom, the tail stack, the input pair, the second-stage inputs
 # and the latch NMOS, all on one centre line. The dp and dn jumpers run at
-# the centre plus or minus one lane, and ob1 and ob2 at plus or minus the
-# stop lane, outside the latch, past every row up to the logic.
+# the centre plus or minus one lane. The o1 and o2 jumpers run down from the
+# latch PMOS straps to the logic, and each stop sits one stop lane outside
+# them, so that its three jumpers clear them.
 set pair_args [concat [group_args pair nmos] -dummies 1 -gate_a vref -gate_b sense \
     -drain_a dp -drain_b dn -source tail]
 set second_args [concat [group_args second nmos] -dummies 1 -gate_a dp -gate_b dn \
@@ -303,6 +309,7 @@ set tail2a_args [concat [group_args tail2 pmos] -dummies 0 -gate clockb -drain t
 lassign [measure common_centroid_pair {*}$pair_args] pair_w pair_h
 lassign [measure common_centroid_pair {*}$second_args] second_w second_h
 lassign [measure cross_coupled_latch {*}$latch_n_args] latch_n_w latch_n_h
+set latch_p_shape [measured cross_coupled_latch {*}$latch_p_args]
 lassign [measure cross_coupled_latch {*}$latch_p_args] latch_p_w latch_p_h
 lassign [measure mos {*}$tail_args] tail_w tail_h
 lassign [measure mos {*}$stop1_args] stop_w stop_h
@@ -315,9 +322,14 @@ proc centred {width {offset 0}} {
 
 # The tail device sits one gap higher than the stops, so that its gate rail
 # can run left over their diffusion to the clock jumper.
+set latch_p_x [centred $latch_p_w]
+set x_o1 [expr {$latch_p_x + [strap_x $latch_p_shape o1]}]
+set x_o2 [expr {$latch_p_x + [strap_x $latch_p_shape o2]}]
+set x_ob1 [expr {$x_o1 - $stop_lane}]
+set x_ob2 [expr {$x_o2 + $stop_lane}]
 set y 0
-set stop1_row [place [centred $stop_w -$stop_lane] $y mos {*}$stop1_args]
-set stop2_row [place [centred $stop_w $stop_lane] $y mos {*}$stop2_args]
+set stop1_row [place [on_grid [expr {$x_ob1 - $stop_w / 2}]] $y mos {*}$stop1_args]
+set stop2_row [place [on_grid [expr {$x_ob2 - $stop_w / 2}]] $y mos {*}$stop2_args]
 set tail_row [place [centred $tail_w] [expr {$y + $row_gap}] mos {*}$tail_args]
 set row1_top [expr {max($stop_h, $tail_h + $row_gap)}]
 set y [expr {$row1_top + 1600}]
@@ -337,22 +349,24 @@ set pmos_bottom $y
 set reset1_row [place [centred $reset_w -$lane] $y mos {*}$reset1_args]
 set reset2_row [place [centred $reset_w $lane] $y mos {*}$reset2_args]
 set y [expr {$y + $reset_h + $row_gap}]
-set latch_p_row [place [centred $latch_p_w] $y cross_coupled_latch {*}$latch_p_args]
+set latch_p_row [place $latch_p_x $y cross_coupled_latch {*}$latch_p_args]
 set y [expr {$y + $latch_p_h + $row_gap}]
 set tail2a_row [place [centred $tail2_w -$tail2_lane] $y mos {*}$tail2a_args]
 set tail2b_row [place [centred $tail2_w $tail2_lane] $y mos {*}$tail2a_args]
-set y [expr {$y + $tail2_h + 3300}]
+set pmos_top [expr {$y + $tail2_h}]
 
 # LOGIC
-# PMOS in a band above the resets, inside the same well, and NMOS in a band
-# of its own above that. Within a band the devices line up at the top, so
-# that their outermost rails, VIN or VSS, join from column to column. A
-# column's input jumper runs 150 nm from the left end of its rails and its
-# output jumper 660 nm, which both one-finger and two-finger rows hold.
+# Below the tail stack, so that ob1 and ob2 stay short: the NMOS in a band
+# inside the core's p-tap ring, and the PMOS in a band of its own below
+# that. Within a band the devices line up at the top, so that their
+# outermost rails, VIN or VSS, join from column to column. A column's input
+# jumper runs 150 nm from the left end of its rails and its output jumper
+# 660 nm, which both one-finger and two-finger rows hold. The gap above the
+# NMOS band holds the bars to the core, the gap between the bands those of
+# the decision latch.
 set in_offset 150
 set out_offset 660
 set column_gap 450
-set logic_p_bottom $y
 set column_x [dict create]
 set column_width [dict create]
 set total 0
@@ -380,9 +394,10 @@ foreach column $columns {
     set logic_n_h [expr {max($logic_n_h, $n_h)}]
     incr x [expr {[dict get $column_width $name] + $column_gap}]
 }
-set logic_p_top [expr {$logic_p_bottom + $logic_p_h}]
-set logic_n_bottom [expr {$logic_p_top + 3300}]
-set logic_n_top [expr {$logic_n_bottom + $logic_n_h}]
+set logic_n_top -3900
+set logic_n_bottom [expr {$logic_n_top - $logic_n_h}]
+set logic_p_top [expr {$logic_n_bottom - 3300}]
+set logic_p_bottom [expr {$logic_p_top - $logic_p_h}]
 set column_row [dict create]
 foreach column $columns {
     lassign $column name kind input output nmos pmos
@@ -391,12 +406,12 @@ foreach column $columns {
     lassign [dict get $column_height $name] n_h p_h
     set x [dict get $column_x $name]
     set well [shiprim::rule_nm NW_c]
-    set n_args [list -type nmos -w $wn -l 0.13 -nf $nfn -dummies 0 -gate $input -drain $output -source VSS]
-    set p_args [list -type pmos -w $wp -l 0.13 -nf $nfp -dummies 0 -gate $input]
+    set n_args [list -type nmos -w $wn -l 0.13 -nf $nfn -dummies 0 -gate $input]
+    set p_args [list -type pmos -w $wp -l 0.13 -nf $nfp -dummies 0 -gate $input -drain $output -source VIN]
     switch $kind {
-        inverter {lappend p_args -drain $output -source VIN}
-        nor_a {lappend p_args -drain ${name}_mid -source VIN}
-        nor_b {lappend p_args -drain [string map {_b _a} $name]_mid -source $output}
+        inverter {lappend n_args -drain $output -source VSS}
+        nand_a {lappend n_args -drain ${name}_mid -source VSS}
+        nand_b {lappend n_args -drain [string map {_b _a} $name]_mid -source $output}
     }
     set n [place $x [expr {$logic_n_top - $n_h}] mos {*}$n_args]
     set p [place [expr {$x - $well}] [expr {$logic_p_top - $p_h}] mos {*}$p_args]
@@ -425,17 +440,18 @@ foreach name [dict keys $column_row] {
     lappend logic_n_rows $n
     lappend logic_p_rows $p
 }
-set core_n_box [union [list $stop1_row $stop2_row $tail_row $pair_row $second_row $latch_n_row]]
-set pmos_box [union [concat [list $latch_p_row $reset1_row $reset2_row $tail2a_row $tail2b_row] $logic_p_rows]]
-set logic_n_box [union $logic_n_rows]
+set core_n_box [union [concat [list $stop1_row $stop2_row $tail_row $pair_row $second_row $latch_n_row] $logic_n_rows]]
+set core_p_box [union [list $latch_p_row $reset1_row $reset2_row $tail2a_row $tail2b_row]]
+set logic_p_box [union $logic_p_rows]
 set clearance [shiprim::ring_clearance]
 
-# The PMOS rows share one well that fills the ring's opening.
-lassign $pmos_box x0 y0 x1 y1
-shiprim::fill nwell [expr {$x0 - $clearance}] [expr {$y0 - $clearance}] [expr {$x1 + $clearance}] [expr {$y1 + $clearance}]
+# The PMOS rows of each ring share one well that fills its opening.
+foreach box [list $core_p_box $logic_p_box] {
+    lassign $box x0 y0 x1 y1
+    shiprim::fill nwell [expr {$x0 - $clearance}] [expr {$y0 - $clearance}] [expr {$x1 + $clearance}] [expr {$y1 + $clearance}]
+    shiprim::nwell_ring -around [shiprim::rect_um $box] -ring $ring_width -net VIN
+}
 shiprim::ptap_ring -around [shiprim::rect_um $core_n_box] -ring $ring_width -net VSS
-shiprim::nwell_ring -around [shiprim::rect_um $pmos_box] -ring $ring_width -net VIN
-shiprim::ptap_ring -around [shiprim::rect_um $logic_n_box] -ring $ring_width -net VSS
 
 # A via stack on the middle of a ring side, from its Metal1 up to the given
 # metal, centred at the given x (top and bottom sides) or y (left and right).
@@ -458,20 +474,34 @@ proc ring_tap {net box side at {metal metal3}} {
 # WIRING
 set y_st1 [expr {$row1_top + 450}]
 set y_st2 [expr {$row1_top + 1100}]
-set lower_gap [expr {$logic_p_bottom - 3300}]
-set bar_y [dict create \
-    clockb [expr {$lower_gap + 300}] o1 [expr {$lower_gap + 900}] o2 [expr {$lower_gap + 1500}] \
-    ob1 [expr {$lower_gap + 2100}] ob2 [expr {$lower_gap + 2700}] \
-    set [expr {$logic_p_top + 600}] reset [expr {$logic_p_top + 1200}] \
-    decision [expr {$logic_p_top + 1800}] decisionb [expr {$logic_p_top + 2400}] \
-    clock [expr {$logic_p_top + 3000}]]
+set bar_y [dict create]
+foreach net {clockb clock o1 o2 ob1 ob2} k {0 1 2 3 4 5} {
+    dict set bar_y $net [expr {$logic_n_top + 300 + 600 * $k}]
+}
+foreach net {decision decisionb} k {0 1} {
+    dict set bar_y $net [expr {$logic_p_top + 750 + 600 * $k}]
+}
 set x_dp [expr {$centre - $lane}]
 set x_dn [expr {$centre + $lane}]
-set x_ob1 [expr {$centre - $stop_lane}]
-set x_ob2 [expr {$centre + $stop_lane}]
-set x_o1 [strap_x $latch_p_row o1]
-set x_o2 [strap_x $latch_p_row o2]
-set x_clock [expr {min([lindex $core_n_box 0], [lindex $pmos_box 0]) - 2000}]
+# A stop's jumper runs below its row only, so it may move onto a logic
+# jumper of its own net that would otherwise leave a notch beside it.
+foreach net {ob1 ob2} row [list $stop1_row $stop2_row] {
+    lassign [rail_span $row $net] r0 r1
+    foreach column $columns {
+        lassign $column name kind input output
+        set x [dict get $column_x $name]
+        foreach {track_net track_x} [list $input [expr {$x + $in_offset}] $output [expr {$x + $out_offset}]] {
+            set apart [expr {abs($track_x - [set x_$net])}]
+            if {$track_net eq $net && $apart > 0 && $apart < 510 && $track_x - 150 >= $r0 && $track_x + 150 <= $r1} {
+                set x_$net $track_x
+            }
+        }
+    }
+}
+set boxes [list $core_n_box $core_p_box $logic_p_box]
+set x_clock [expr {min([lindex $core_n_box 0], [lindex $core_p_box 0], [lindex $logic_p_box 0]) - 2000}]
+set x_clockb [expr {max([lindex $core_n_box 2], [lindex $core_p_box 2], [lindex $logic_p_box 2]) + 2000}]
+set x_vin [expr {$x_clockb + 700}]
 lassign [rail_span $tail_row clock] tail_x0 tail_x1
 lassign [rail_span $tail2a_row clockb] tail2a_x0 tail2a_x1
 lassign [rail_span $tail2b_row clockb] tail2b_x0 tail2b_x1
@@ -485,6 +515,8 @@ wiring::rail o2 [lindex [rail_span $second_row o2] 1] [rail_y $second_row o2] [e
 wiring::rail o1 [expr {$x_o1 - 150}] [rail_y $latch_n_row o1] [lindex [rail_span $latch_n_row o1] 0]
 wiring::rail o2 [lindex [rail_span $latch_n_row o2] 1] [rail_y $latch_n_row o2] [expr {$x_o2 + 150}]
 bridge VIN $reset1_row $reset2_row
+bridge clockb $tail2a_row $tail2b_row
+wiring::rail clockb $tail2b_x1 [rail_y $tail2b_row clockb] [expr {$x_clockb + 150}]
 set names [dict keys $column_row]
 foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
     foreach band {0 1} {
@@ -509,37 +541,37 @@ proc side_feed {net row box side} {
         wiring::rail $net $x1 $y $x
     }
 }
-side_feed VIN $tail2a_row $pmos_box left
-side_feed VIN $tail2b_row $pmos_box right
-side_feed VIN $reset1_row $pmos_box left
-side_feed VIN $reset2_row $pmos_box right
+side_feed VIN $tail2a_row $core_p_box left
+side_feed VIN $tail2b_row $core_p_box right
+side_feed VIN $reset1_row $core_p_box left
+side_feed VIN $reset2_row $core_p_box right
+side_feed VSS $stop2_row $core_n_box right
 set first [dict get $column_row [lindex $names 0]]
 set last [dict get $column_row [lindex $names end]]
-side_feed VIN [lindex $first 1] $pmos_box left
-side_feed VIN [lindex $last 1] $pmos_box right
-side_feed VSS [lindex $first 0] $logic_n_box left
-side_feed VSS [lindex $last 0] $logic_n_box right
+side_feed VIN [lindex $first 1] $logic_p_box left
+side_feed VIN [lindex $last 1] $logic_p_box right
+side_feed VSS [lindex $first 0] $core_n_box left
+side_feed VSS [lindex $last 0] $core_n_box right
 
-# The logic's p-tap ring meets the core's only through the substrate, so a
-# Metal3 jumper outside the rings joins their left sides.
-set x_ground [expr {$x_clock + 700}]
-foreach box [list $core_n_box $logic_n_box] {
+# The two n-well rings share no well, so a Metal3 jumper outside the rings
+# joins their right sides.
+foreach box [list $logic_p_box $core_p_box] {
     set y [on_grid [expr {([lindex $box 1] + [lindex $box 3]) / 2}]]
-    lassign [ring_tap VSS $box left $y metal2] x
-    wiring::rail VSS [expr {$x_ground - 150}] $y $x
-    lappend ground_y $y
+    lassign [ring_tap VIN $box right $y metal2] x
+    wiring::rail VIN $x $y [expr {$x_vin + 150}]
+    lappend supply_y $y
 }
-join_at VSS $x_ground {*}$ground_y
+join_at VIN $x_vin {*}$supply_y
 
 # bars
 set bar_x [dict create \
     ob1 [list $x_ob1] ob2 [list $x_ob2] o1 [list $x_o1] o2 [list $x_o2] clock [list $x_clock] \
-    clockb [list [expr {$tail2a_x0 + 500}] [expr {$tail2b_x1 - 500}]]]
+    clockb [list $x_clockb]]
 foreach column $columns {
     lassign $column name kind input output
     set x [dict get $column_x $name]
     dict lappend bar_x $input [expr {$x + $in_offset}]
-    if {$kind ne "nor_a"} {
+    if {$kind ne "nand_a"} {
         dict lappend bar_x $output [expr {$x + $out_offset}]
     }
 }
@@ -553,13 +585,14 @@ dict for {net xs} $bar_x {
 }
 set x_st1_tail [expr {$centre + 440}]
 set x_tail [expr {$centre - 440}]
-set x_st1_stop [expr {$x_ob1 - 700}]
-set x_st2_stop1 [expr {$x_ob1 + 700}]
-set x_st2_stop2 [expr {$x_ob2 - 700}]
-set x_vss_stop2 [expr {$x_ob2 + 700}]
+lassign [rail_span $stop1_row st1] stop1_x0 stop1_x1
+lassign [rail_span $stop2_row st2] stop2_x0 stop2_x1
+set stop_middle [expr {($stop1_x1 - $stop1_x0) / 2}]
+set x_st1_stop [expr {$stop1_x0 + $stop_middle - 700}]
+set x_st2_stop1 [expr {$stop1_x0 + $stop_middle + 700}]
+set x_st2_stop2 [expr {$stop2_x0 + $stop_middle - 700}]
 wiring::bar st1 $x_st1_tail $y_st1 $x_st1_stop $y_st1
 wiring::bar st2 $x_st2_stop1 $y_st2 $x_st2_stop2 $y_st2
-lassign [ring_tap VSS $core_n_box bottom $x_vss_stop2] - tap_vss_bottom
 lassign [ring_tap VSS $core_n_box top $centre] - tap_vss_top
 
 # jumpers of the tail stack
@@ -568,16 +601,15 @@ join_at st1 $x_st1_tail [rail_y $tail_row st1] $y_st1
 join_at st1 $x_st1_stop [rail_y $stop1_row st1] $y_st1
 join_at st2 $x_st2_stop1 [rail_y $stop1_row st2] $y_st2
 join_at st2 $x_st2_stop2 [rail_y $stop2_row st2] $y_st2
-join_at VSS $x_vss_stop2 $tap_vss_bottom [rail_y $stop2_row VSS]
 
 # jumpers of the core
 set y_pair_drain [rail_y $pair_row dp]
 set y_reset_drain [rail_y $reset1_row dp]
 join_at dp $x_dp $y_pair_drain [rail_y $second_row dp] $y_reset_drain
 join_at dn $x_dn $y_pair_drain [rail_y $pair_row dn] [rail_y $second_row dn] $y_reset_drain
-set y_second_o [rail_y $second_row o1]
-join_at o1 $x_o1 $y_second_o [dict get $bar_y o1]
-join_at o2 $x_o2 $y_second_o [rail_y $second_row o2] [dict get $bar_y o2]
+set y_latch_top [top_rail_y $latch_p_row tail2]
+join_at o1 $x_o1 [dict get $bar_y o1] $y_latch_top
+join_at o2 $x_o2 [dict get $bar_y o1] $y_latch_top
 join_at VSS $centre [top_rail_y $second_row VSS] [rail_y $latch_n_row VSS]
 join_at VSS $centre [top_rail_y $latch_n_row VSS] $tap_vss_top
 join_at ob1 $x_ob1 [rail_y $stop1_row ob1] [dict get $bar_y ob1]
@@ -586,8 +618,7 @@ join_at clock $x_clock [rail_y $tail_row clock] [rail_y $reset1_row clock] [dict
 foreach row [list $tail2a_row $tail2b_row] x [list [expr {$tail2a_x1 - 500}] [expr {$tail2b_x0 + 500}]] {
     join_at tail2 $x [top_rail_y $latch_p_row tail2] [rail_y $row tail2]
 }
-join_at clockb [expr {$tail2a_x0 + 500}] [rail_y $tail2a_row clockb] [dict get $bar_y clockb]
-join_at clockb [expr {$tail2b_x1 - 500}] [rail_y $tail2b_row clockb] [dict get $bar_y clockb]
+join_at clockb $x_clockb [rail_y $tail2b_row clockb] [dict get $bar_y clockb]
 
 # jumpers of the logic
 foreach column $columns {
@@ -595,7 +626,7 @@ foreach column $columns {
     set x [dict get $column_x $name]
     lassign [dict get $column_row $name] n p
     join_at $input [expr {$x + $in_offset}] [rail_y $n $input] [rail_y $p $input] [dict get $bar_y $input]
-    if {$kind ne "nor_a"} {
+    if {$kind ne "nand_a"} {
         join_at $output [expr {$x + $out_offset}] [rail_y $n $output] [rail_y $p $output] [dict get $bar_y $output]
     }
 }
