@@ -49,7 +49,7 @@ First review
      - CI time assumed an extraction slowdown near 1.25 without measuring it.
      - high if the slowdown exceeds 1.4
      - Measure the slowdown on the extracted comparator and slice first, and record each bench's wall time.
-     - The comparator's bench times on the schematic and on the extracted netlist (open:cell:comparator). The primitive cells have no bench; the wall time of their CI run is in the run record.
+     - Measured on the comparator bench, one thread each: the extracted layout with wire resistance takes 6.4 times the schematic's wall time at tt, and capacitance alone 2.6 times (the run record gives every corner). CI keeps wire resistance, as the specification asks, and is sized from these figures.
    * - DR8
      - The sizing sheet's acceptance, ngspice within 2x of I_seg T/(N C), cannot pass: the formula gives 1.9 mV where the loop models give 15 mV to 42 mV.
      - medium
@@ -74,7 +74,7 @@ First review
      - A kickback row at 10 kOhm and 2 pF limited the input pair to about 1.4 um2, which gives 4.6 mV offset sigma or more.
      - medium
      - VREF decoupling of 5 pF in the block and in the row's bench.
-     - The comparator bench row comparator_kickback and the offset Monte Carlo (open:cell:comparator). Not built yet.
+     - comparator_kickback passes at every corner after RC extraction, at most 4.44 mV (ff_cold), with a pair of 4.8 um2 per device and 2.90 mV of offset sigma at tt, 3.14 mV at ss_hot (100 samples).
 
 The reviewers did not check a real comparator, OTA or driver, kickback onto the shared sense node, OTA stability, electromigration, or the sf and fs corners.
 
@@ -130,3 +130,76 @@ Findings on the built cells
      - high
      - Two-finger units with both drains on inner strips, dummies on the source, gate drops and drain strips each between source strips, and rails stacked so that matched nets lie between the same neighbours. The latch is drawn as its own mirror image with the outputs exchanged.
      - The balance check ``check/balance.tcl`` on the extracted pair and latch at two sizes each, in ``make test`` (tests/balance.test). The same check fails both first layouts, kept as fixtures. The comparator's systematic offset row comes with the comparator (open:cell:comparator).
+
+Comparator review
+-----------------
+
+A reading of the comparator plan and two probes of StrongARM and double-tail comparators on the kit raised the cases below before the cell was drawn. The comparator is now built, and each row gives what its runs show. Every figure is from the RC-extracted layout with the project's benches (the comparator note gives the runs and every candidate tried).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - DR22
+     - At 0.5 mA nearly every decision is the same, so the kick residues on VS add up to about 2.9 times one slot's, and nothing measured the kick charge.
+     - high
+     - The comparator bench prints the charge each input takes at evaluation and at reset and its decision-dependent part. Summing the residues over a run of equal decisions belongs to the loop study.
+     - Evaluation takes 19.8 fC to 21.1 fC, reset gives it back within 0.1%, and the part that follows the decision is 0.2 fC to 1.2 fC. The loop study injects these charges (open:study:loop).
+   * - DR25
+     - A StrongARM on this kit cannot hold 3 mV of offset sigma with its delay and kickback rows, since its pair gives little gain before the latch fires.
+     - high
+     - The double tail, whose first stage integrates with gain, was tried first. Offset sigma is held by the project's row of 3 mV at tt and ss_hot.
+     - 2.90 mV at tt and 3.14 mV at ss_hot over 100 samples, so the 3 mV row is missed at ss_hot. The lock admits no project row to signoff/pending, so it is printed as a stretch row, and open:study:loop carries the figure.
+   * - DR26
+     - A latch tied straight to the comparator outputs loads them by its held state and toggles a held 1 mV decision every cycle, and alternating benches hide it.
+     - high
+     - One inverter on each output between the core and the latch, and a bench that holds -1 mV and then +1 mV for five cycles each after the opposite decision.
+     - comparator_wrong_decisions is 0 at every corner.
+   * - DR27
+     - The 600 ps row had 22 ps of margin at schematic level before extraction.
+     - high
+     - Measure after extraction, and let the loop study run at the delay reached.
+     - Extraction adds 175 ps at ss_hot, from 506 ps on the schematic to 681 ps (452 ps at tt, 333 ps at ff_cold), so comparator_delay_1mv stays pending with that figure, and the loop study must run at it.
+   * - DR28
+     - A trim set while RST_N is low never gets a comparison, because phasegen holds every P[k].
+     - high
+     - Calibration after the release with the counter running, both inputs on VREF through PMOS or transmission-gate switches.
+     - Not built: the trim comes with the next comparator. The second-stage inputs leave room beside them for trim devices on dp and dn.
+   * - DR29
+     - A slow StrongARM misses the delay row by 2.4 times, and a double tail has no margin on kick and offset at once.
+     - medium
+     - The double tail goes first, with a go/no-go at ss_hot on all three targets after extraction.
+     - No candidate passes after extraction. The comparator note lists each with its three figures.
+   * - DR31
+     - No double-tail sizing met 600 ps, 5 mV and 3 mV together, most of the kick builds after the decision, and the outputs rest low.
+     - high
+     - Stop the first stage once the latch has decided, and match the latch to the outputs' resting level.
+     - The stop halves the kick (9.56 mV without it, 4.43 mV with it, schematic). Behind one inverter each, the latch inputs rest high, so the latch is two NAND gates.
+
+Findings on the built comparator
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - B2
+     - The logic's p-tap ring in a first layout met the core's only through the substrate. LVS passed, since the substrate joins both, but the extracted logic ground sat 140 kOhm from VSS and the latch never reached full swing.
+     - high
+     - One p-tap ring around every NMOS of the cell, and a metal jumper between the two n-well rings, which share no well.
+     - In the extracted netlist every piece of VSS lies within 210 Ohm of the VSS port along the wiring, and the decision swings fully at every corner.
+   * - B3
+     - Each comparator draws 52 uA to 71 uA from VIN at 100 MHz, so eight draw 410 uA to 570 uA, against 60 uA in the quiescent budget.
+     - high
+     - Still open. The budget or the comparator has to change before the top level, and the efficiency row will show it.
+     - vin_current_ua of the comparator bench; dldo:spec:efficiency_10ma. Not built yet.

@@ -342,7 +342,7 @@ foreach name {comparator comparator_offset} {
 # The schematic of the comparator itself, at tt. One mismatch sample's
 # offset by bisection is held against a slow ramp of the sense input, both
 # with ideal sources on the inputs, and the 1 mV delay that meas prints
-# against one read off the waveform. Seed 4 gives an offset of about 5 mV,
+# against one read off the waveform. Seed 4 gives an offset of several mV,
 # large enough for a factor of 2 or a swapped sign to show.
 
 set offset_seed 4

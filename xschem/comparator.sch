@@ -79,7 +79,7 @@ N 720 0 820 0 {lab=VIN}
 C {lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mreference
 l=0.3u
-w=24u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -95,7 +95,7 @@ N 420 200 520 200 {lab=VSS}
 C {lab_pin.sym} 520 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Msense
 l=0.3u
-w=24u
+w=16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -110,7 +110,7 @@ C {lab_pin.sym} 660 200 0 0 {name=l23 sig_type=std_logic lab=sense}
 N 720 200 820 200 {lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 400 0 0 {name=Mtail
-l=0.5u
+l=0.3u
 w=3.2u
 ng=1
 m=1
@@ -127,7 +127,7 @@ N 570 400 670 400 {lab=VSS}
 C {lab_pin.sym} 670 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 600 0 0 {name=Mstop1
 l=0.13u
-w=4u
+w=3u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -143,7 +143,7 @@ N 570 600 670 600 {lab=VSS}
 C {lab_pin.sym} 670 600 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 800 0 0 {name=Mstop2
 l=0.13u
-w=4u
+w=3u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -289,7 +289,7 @@ C {lab_pin.sym} 1520 600 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {BUFFERS} 1740 -160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mbuffer1p
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -305,8 +305,8 @@ N 1820 0 1920 0 {lab=VIN}
 C {lab_pin.sym} 1920 0 0 1 {name=l68 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mbuffer1n
 l=0.13u
-w=3u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -321,7 +321,7 @@ N 1820 200 1920 200 {lab=VSS}
 C {lab_pin.sym} 1920 200 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Mbuffer2p
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -337,8 +337,8 @@ N 1820 400 1920 400 {lab=VIN}
 C {lab_pin.sym} 1920 400 0 1 {name=l84 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=Mbuffer2n
 l=0.13u
-w=3u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -371,7 +371,7 @@ N 2520 0 2620 0 {lab=VIN}
 C {lab_pin.sym} 2620 0 0 1 {name=l100 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=Mdecisionp2
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -436,7 +436,7 @@ N 3120 0 3220 0 {lab=VIN}
 C {lab_pin.sym} 3220 0 0 1 {name=l116 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 200 0 0 {name=Mcomplementp2
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos

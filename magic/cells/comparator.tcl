@@ -175,9 +175,13 @@ proc wiring::jumper {net x y0 y1} {
     dict lappend rails $net [list metal3 [list $jx0 $jy0 $jx1 $jy1]]
 }
 
-# A Metal2 piece that joins or extends rails at one level.
+# A Metal2 piece that joins or extends rails at one level. Ends that meet
+# already need none.
 proc wiring::rail {net x0 y x1} {
     variable rails
+    if {$x0 == $x1} {
+        return
+    }
     set h 150
     set r [list [expr {min($x0, $x1)}] [expr {$y - $h}] [expr {max($x0, $x1)}] [expr {$y + $h}]]
     shiprim::fill metal2 {*}$r
@@ -280,7 +284,7 @@ set gap 700
 set row_gap 700
 set ring_width 0.6
 set lane 1000
-set stop_lane 1220
+set stop_lane 360
 set tail2_lane 2200
 
 proc group_args {group type} {
@@ -291,8 +295,8 @@ proc group_args {group type} {
 # From the bottom, the tail stack, the input pair, the second-stage inputs
 # and the latch NMOS, all on one centre line. The dp and dn jumpers run at
 # the centre plus or minus one lane. The o1 and o2 jumpers run down from the
-# latch PMOS straps to the logic, and each stop sits one stop lane outside
-# them, so that its three jumpers clear them.
+# latch PMOS straps to the logic, and each stop ends one stop lane outside
+# them, so that its jumpers clear them.
 set pair_args [concat [group_args pair nmos] -dummies 1 -gate_a vref -gate_b sense \
     -drain_a dp -drain_b dn -source tail]
 set second_args [concat [group_args second nmos] -dummies 1 -gate_a dp -gate_b dn \
@@ -325,11 +329,11 @@ proc centred {width {offset 0}} {
 set latch_p_x [centred $latch_p_w]
 set x_o1 [expr {$latch_p_x + [strap_x $latch_p_shape o1]}]
 set x_o2 [expr {$latch_p_x + [strap_x $latch_p_shape o2]}]
-set x_ob1 [expr {$x_o1 - $stop_lane}]
-set x_ob2 [expr {$x_o2 + $stop_lane}]
 set y 0
-set stop1_row [place [on_grid [expr {$x_ob1 - $stop_w / 2}]] $y mos {*}$stop1_args]
-set stop2_row [place [on_grid [expr {$x_ob2 - $stop_w / 2}]] $y mos {*}$stop2_args]
+set stop1_row [place [expr {$x_o1 - $stop_lane - $stop_w}] $y mos {*}$stop1_args]
+set stop2_row [place [expr {$x_o2 + $stop_lane}] $y mos {*}$stop2_args]
+set x_ob1 [expr {$x_o1 - $stop_lane - $stop_w / 2 / 5 * 5}]
+set x_ob2 [expr {$x_o2 + $stop_lane + $stop_w / 2 / 5 * 5}]
 set tail_row [place [centred $tail_w] [expr {$y + $row_gap}] mos {*}$tail_args]
 set row1_top [expr {max($stop_h, $tail_h + $row_gap)}]
 set y [expr {$row1_top + 1600}]
@@ -383,11 +387,20 @@ foreach column $columns {
 }
 set total [expr {$total - $column_gap}]
 # The first column's input jumper continues the o1 jumper of the core.
-set x [expr {[strap_x $latch_p_row o1] - $in_offset}]
+set x [expr {$x_o1 - $in_offset}]
 set logic_p_h 0
 set logic_n_h 0
 foreach column $columns {
-    lassign $column name
+    lassign $column name kind input
+    # The o2 jumper from the core continues as the input jumper of its
+    # buffer, or keeps clear of it.
+    if {$input eq "o2"} {
+        if {$x + $in_offset <= $x_o2} {
+            set x [expr {$x_o2 - $in_offset}]
+        } elseif {$x + $in_offset < $x_o2 + 510} {
+            set x [expr {$x_o2 + 510 - $in_offset}]
+        }
+    }
     dict set column_x $name $x
     lassign [dict get $column_height $name] n_h p_h
     set logic_p_h [expr {max($logic_p_h, $p_h)}]
@@ -583,14 +596,13 @@ dict for {net xs} $bar_x {
         wiring::bar $net [lindex $xs 0] $y [lindex $xs end] $y
     }
 }
-set x_st1_tail [expr {$centre + 440}]
-set x_tail [expr {$centre - 440}]
+set x_tail [expr {$tail_x0 + 150}]
+set x_st1_tail [expr {$tail_x1 - 150}]
 lassign [rail_span $stop1_row st1] stop1_x0 stop1_x1
 lassign [rail_span $stop2_row st2] stop2_x0 stop2_x1
-set stop_middle [expr {($stop1_x1 - $stop1_x0) / 2}]
-set x_st1_stop [expr {$stop1_x0 + $stop_middle - 700}]
-set x_st2_stop1 [expr {$stop1_x0 + $stop_middle + 700}]
-set x_st2_stop2 [expr {$stop2_x0 + $stop_middle - 700}]
+set x_st1_stop [expr {$stop1_x0 + 150}]
+set x_st2_stop1 [expr {$stop1_x1 - 150}]
+set x_st2_stop2 [expr {$stop2_x0 + 150}]
 wiring::bar st1 $x_st1_tail $y_st1 $x_st1_stop $y_st1
 wiring::bar st2 $x_st2_stop1 $y_st2 $x_st2_stop2 $y_st2
 lassign [ring_tap VSS $core_n_box top $centre] - tap_vss_top
