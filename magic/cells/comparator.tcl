@@ -28,6 +28,11 @@ set devices [read_schematic [file join $out netlist comparator.spice]]
 
 # The finger width and count of a device, or of two that must be equal.
 proc fingers {args} {
+    foreach name $args {
+        if {![dict exists $::devices $name]} {
+            error "comparator: the schematic has no device $name"
+        }
+    }
     set first [dict get $::devices [lindex $args 0]]
     foreach name $args {
         if {[dict get $::devices $name] ne $first} {
@@ -279,8 +284,6 @@ proc on_grid {value} {
     return [expr {int(round(double($value) / $g)) * $g}]
 }
 
-set gap 700
-
 set row_gap 700
 set ring_width 0.6
 set lane 1000
@@ -314,7 +317,9 @@ lassign [measure common_centroid_pair {*}$pair_args] pair_w pair_h
 lassign [measure common_centroid_pair {*}$second_args] second_w second_h
 lassign [measure cross_coupled_latch {*}$latch_n_args] latch_n_w latch_n_h
 set latch_p_shape [measured cross_coupled_latch {*}$latch_p_args]
-lassign [measure cross_coupled_latch {*}$latch_p_args] latch_p_w latch_p_h
+lassign [dict get $latch_p_shape bbox] x0 y0 x1 y1
+set latch_p_w [shiprim::nm [expr {$x1 - $x0}]]
+set latch_p_h [shiprim::nm [expr {$y1 - $y0}]]
 lassign [measure mos {*}$tail_args] tail_w tail_h
 lassign [measure mos {*}$stop1_args] stop_w stop_h
 lassign [measure mos {*}$reset1_args] reset_w reset_h
@@ -324,16 +329,16 @@ proc centred {width {offset 0}} {
     return [on_grid [expr {$::centre + $offset - $width / 2}]]
 }
 
-# The tail device sits one gap higher than the stops, so that its gate rail
-# can run left over their diffusion to the clock jumper.
 set latch_p_x [centred $latch_p_w]
 set x_o1 [expr {$latch_p_x + [strap_x $latch_p_shape o1]}]
 set x_o2 [expr {$latch_p_x + [strap_x $latch_p_shape o2]}]
 set y 0
 set stop1_row [place [expr {$x_o1 - $stop_lane - $stop_w}] $y mos {*}$stop1_args]
 set stop2_row [place [expr {$x_o2 + $stop_lane}] $y mos {*}$stop2_args]
-set x_ob1 [expr {$x_o1 - $stop_lane - $stop_w / 2 / 5 * 5}]
-set x_ob2 [expr {$x_o2 + $stop_lane + $stop_w / 2 / 5 * 5}]
+set x_ob1 [on_grid [expr {$x_o1 - $stop_lane - $stop_w / 2}]]
+set x_ob2 [on_grid [expr {$x_o2 + $stop_lane + $stop_w / 2}]]
+# The tail device sits one gap higher than the stops, so that its gate rail
+# can run left over their diffusion to the clock jumper.
 set tail_row [place [centred $tail_w] [expr {$y + $row_gap}] mos {*}$tail_args]
 set row1_top [expr {max($stop_h, $tail_h + $row_gap)}]
 set y [expr {$row1_top + 1600}]
@@ -349,7 +354,6 @@ set nmos_top [expr {$y + $latch_n_h}]
 # the dp and dn jumpers, so that those stay short. The latch PMOS follows,
 # and then one half of the second-stage tail on each side of the centre.
 set y [expr {$nmos_top + 3000}]
-set pmos_bottom $y
 set reset1_row [place [centred $reset_w -$lane] $y mos {*}$reset1_args]
 set reset2_row [place [centred $reset_w $lane] $y mos {*}$reset2_args]
 set y [expr {$y + $reset_h + $row_gap}]
@@ -357,7 +361,6 @@ set latch_p_row [place $latch_p_x $y cross_coupled_latch {*}$latch_p_args]
 set y [expr {$y + $latch_p_h + $row_gap}]
 set tail2a_row [place [centred $tail2_w -$tail2_lane] $y mos {*}$tail2a_args]
 set tail2b_row [place [centred $tail2_w $tail2_lane] $y mos {*}$tail2a_args]
-set pmos_top [expr {$y + $tail2_h}]
 
 # LOGIC
 # Below the tail stack, so that ob1 and ob2 stay short: the NMOS in a band
@@ -410,7 +413,6 @@ foreach column $columns {
 set logic_n_top -3900
 set logic_n_bottom [expr {$logic_n_top - $logic_n_h}]
 set logic_p_top [expr {$logic_n_bottom - 3300}]
-set logic_p_bottom [expr {$logic_p_top - $logic_p_h}]
 set column_row [dict create]
 foreach column $columns {
     lassign $column name kind input output nmos pmos
@@ -511,7 +513,6 @@ foreach net {ob1 ob2} row [list $stop1_row $stop2_row] {
         }
     }
 }
-set boxes [list $core_n_box $core_p_box $logic_p_box]
 set x_clock [expr {min([lindex $core_n_box 0], [lindex $core_p_box 0], [lindex $logic_p_box 0]) - 2000}]
 set x_clockb [expr {max([lindex $core_n_box 2], [lindex $core_p_box 2], [lindex $logic_p_box 2]) + 2000}]
 set x_vin [expr {$x_clockb + 700}]

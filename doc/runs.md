@@ -25,3 +25,17 @@ Inside signoff, drc took 8 s for the six cells and the planted fault `guard_ring
 | tests (`make test`, with `signoff extract` of four cells) | 7 |
 | signoff | 18 |
 | whole run | 26 |
+
+## Comparator bench on the schematic and on the extracted layout
+
+The `comparator` bench, run alone with one thread at each corner by `signoff sim signoff/dldo.toml comparator --corner CORNER -j 1`, with `--schematic` for the schematic, on the design of commit 615560b on an otherwise quiet 8-core machine. The C-only runs used a copy of the configuration with `parasitics = "c"` for the comparator. Times are the wall time of each command. Design review DR7 asked for these.
+
+| corner | schematic (s) | extracted, C only (s) | extracted, C and R (s) | C and R over schematic | C only over schematic |
+|---|---|---|---|---|---|
+| tt | 9.6 | 25.3 | 61.5 | 6.4 | 2.6 |
+| ss_hot | 9.8 | 22.8 | 65.2 | 6.7 | 2.3 |
+| ff_cold | 9.9 | 22.8 | 57.6 | 5.8 | 2.3 |
+
+Wire resistance costs 2.5 to 2.9 times the C-only time. The same runs printed delay_1mv_ps of 318, 402 and 452 ps at tt (schematic, C only, C and R), 506, 654 and 681 ps at ss_hot, and 217, 267 and 333 ps at ff_cold.
+
+One offset sample of the `comparator_offset` bench, thirteen short transients, took 27 s on the extracted layout at tt, on an earlier sizing of the same layout and with other runs sharing the machine. The two 100-sample rows therefore dominate the sign-off time.
