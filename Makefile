@@ -71,7 +71,7 @@ $(EXTRACTED) &: $(BALANCED:%=$(BUILD)/gds/%.gds) $(NETLISTS)
 	for f in $(EXTRACTED); do test -s $$f || exit 1; done
 
 # TESTS
-test: $(EXTRACTED) benches | $(HOME)/.xschem
+test: $(EXTRACTED) $(BUILD)/netlist/comparator.spice benches | $(HOME)/.xschem
 	$(MAGIC) tests/all.tcl
 
 # SIGNOFF
