@@ -376,7 +376,6 @@ set out_offset 660
 set column_gap 450
 set column_x [dict create]
 set column_width [dict create]
-set total 0
 foreach column $columns {
     lassign $column name kind input output nmos pmos
     lassign $nmos wn nfn
@@ -386,9 +385,7 @@ foreach column $columns {
     set well [shiprim::rule_nm NW_c]
     dict set column_width $name [expr {max($n_w, $p_w - 2 * $well)}]
     dict set column_height $name [list $n_h $p_h]
-    incr total [expr {[dict get $column_width $name] + $column_gap}]
 }
-set total [expr {$total - $column_gap}]
 # The first column's input jumper continues the o1 jumper of the core.
 set x [expr {$x_o1 - $in_offset}]
 set logic_p_h 0
@@ -486,6 +483,7 @@ proc ring_tap {net box side at {metal metal3}} {
         -width [shiprim::um $size] -height [shiprim::um $size] -from metal1 -to $metal -net $net]
     return [list [expr {$sx + $size / 2}] [expr {$sy + $size / 2}]]
 }
+
 # WIRING
 set y_st1 [expr {$row1_top + 450}]
 set y_st2 [expr {$row1_top + 1100}]
@@ -517,7 +515,7 @@ set x_clock [expr {min([lindex $core_n_box 0], [lindex $core_p_box 0], [lindex $
 set x_clockb [expr {max([lindex $core_n_box 2], [lindex $core_p_box 2], [lindex $logic_p_box 2]) + 2000}]
 set x_vin [expr {$x_clockb + 700}]
 lassign [rail_span $tail_row clock] tail_x0 tail_x1
-lassign [rail_span $tail2a_row clockb] tail2a_x0 tail2a_x1
+lassign [rail_span $tail2a_row clockb] - tail2a_x1
 lassign [rail_span $tail2b_row clockb] tail2b_x0 tail2b_x1
 
 # rail extensions and bridges
