@@ -20,7 +20,7 @@ In reset the first-stage drains dp and dn are precharged to VIN, the second-stag
 - The first stage's tail runs through two series NMOS gated by the buffered outputs ob1 and ob2. Both are high until one latch output rises, so the first stage stops once the latch has decided. Most of the kick onto the inputs builds after the decision, while dp and dn discharge and the pair leaves saturation, so the stop cuts it by about half.
 - Each latch output drives one inverter, which is its only load outside the core. The latch holding the decision therefore never loads o1 or o2.
 - The outputs rest low, so the inverted outputs ob1 and ob2 rest high, and the latch is a pair of NAND gates that holds while both are high: decision = NAND(ob1, decisionb) and decisionb = NAND(ob2, decision). ob1 falling pulls decision high through one PMOS, and ob2 falling pulls it low through decisionb, so the falling edge takes one gate more than the rising edge.
-- An evaluation that has not resolved by the end of the slot leaves ob1 and ob2 high, and the decision keeps its previous value.
+- An evaluation that has not resolved by the end of the slot leaves ob1 and ob2 high as long as neither output has crossed its buffer's switching point, and the decision then keeps its previous value.
 
 ## Sizes
 
@@ -42,7 +42,7 @@ Every size lives in the schematic. The layout generator reads the sizes from the
 | NAND latch, feedback PMOS | Mdecisionp2, Mcomplementp2 | 1 / 0.13, 1 |
 | NAND latch, series NMOS | Mdecisionn1, Mdecisionn2, Mcomplementn1, Mcomplementn2 | 3 / 0.13, 1 |
 
-The buffers' 2 um PMOS sets their switching point above the level that o1 and o2 reach together before the latch resolves, about 0.55 V at ss_hot. With a weaker PMOS both buffers trip, both latch inputs fall, and the decision waits until the losing side recovers.
+On the first layout, o1 and o2 rose together to about 0.55 V at ss_hot at 1 mV before the latch resolved. Buffers with a 0.5 um PMOS switch below that, so both latch inputs fell and the decision waited until the losing side recovered. The buffers' 2 um PMOS sets the switching point higher, and on the final layout it took the delay at ss_hot from 727 ps to 681 ps (candidates k and m below).
 
 ## Layout
 
@@ -93,7 +93,7 @@ The ramp uses ideal sources. In a first try through the bench's networks, on an 
 
 ## Results
 
-`signoff run signoff/dldo.toml` on the extracted layout with wire resistance, on the working tree of the commit that adds this note. drc, lvs and pex pass for the comparator, and so do the two planted faults that break it (comparator_clock_open and input_pair_halved, both caught by lvs).
+`signoff run signoff/dldo.toml` on the extracted layout with wire resistance, on the design of commit 615560b (the later commits change no size or geometry). drc, lvs and pex pass for the comparator, and so do the two planted faults that break it (comparator_clock_open and input_pair_halved, both caught by lvs).
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|

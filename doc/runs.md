@@ -39,3 +39,16 @@ The `comparator` bench, run alone with one thread at each corner by `signoff sim
 Wire resistance costs 2.5 to 2.9 times the C-only time. The same runs printed delay_1mv_ps of 318, 402 and 452 ps at tt (schematic, C only, C and R), 506, 654 and 681 ps at ss_hot, and 217, 267 and 333 ps at ff_cold.
 
 One offset sample of the `comparator_offset` bench, thirteen short transients, took 27 s on the extracted layout at tt, on an earlier sizing of the same layout and with other runs sharing the machine. The two 100-sample rows therefore dominate the sign-off time.
+
+## CI with the comparator
+
+`bash .ci/run` on a clean clone of commit b0d66d6, run as above. It builds the eight test cells and the comparator, with the comparator's netlist and both benches from xschem, and ended with `SIGNOFF OPEN` and `183 passed, 0 failed`.
+
+| stage | wall time (s) |
+|---|---|
+| tools and build | 1 |
+| tests (`make test`) | 39 |
+| signoff | 717 |
+| whole run | 757 |
+
+Inside signoff the spec check took 704 s, nearly all of it the 200 mismatch samples of the `comparator_offset` bench at tt and ss_hot on the extracted layout. drc took 6 s and the three planted faults 13 s.
