@@ -134,7 +134,7 @@ Findings on the built cells
 Comparator review
 -----------------
 
-A reading of the comparator plan and two probes of StrongARM and double-tail comparators on the kit raised the cases below before the cell was drawn. The comparator is now built, and each row gives what its runs show. Every figure is from the RC-extracted layout with the project's benches (the comparator note gives the runs and every candidate tried).
+A reading of the comparator plan and two probes of StrongARM and double-tail comparators on the kit raised the cases below before the cell was drawn. The comparator is now built, and each row gives what its runs show. Figures are from the RC-extracted layout with the project's benches unless the row says otherwise, and the comparator note gives the runs and every candidate tried.
 
 .. list-table::
    :header-rows: 1

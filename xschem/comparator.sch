@@ -289,8 +289,8 @@ C {lab_pin.sym} 1520 600 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {BUFFERS} 1740 -160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mbuffer1p
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -321,8 +321,8 @@ N 1820 200 1920 200 {lab=VSS}
 C {lab_pin.sym} 1920 200 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Mbuffer2p
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
