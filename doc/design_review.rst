@@ -74,7 +74,7 @@ First review
      - A kickback row at 10 kOhm and 2 pF limited the input pair to about 1.4 um2, which gives 4.6 mV offset sigma or more.
      - medium
      - VREF decoupling of 5 pF in the block and in the row's bench.
-     - comparator_kickback passes at every corner after RC extraction, at most 4.44 mV (ff_cold), with a pair of 4.8 um2 per device and 2.90 mV of offset sigma at tt, 3.14 mV at ss_hot (100 samples).
+     - comparator_kickback passes at every corner after RC extraction, at most 4.58 mV (ff_cold), with a pair of 4.8 um2 per device and 3.18 mV of offset sigma at tt, 3.59 mV at ss_hot (100 samples).
 
 The reviewers did not check a real comparator, OTA or driver, kickback onto the shared sense node, OTA stability, electromigration, or the sf and fs corners.
 
@@ -149,12 +149,12 @@ A reading of the comparator plan and two probes of StrongARM and double-tail com
      - At 0.5 mA nearly every decision is the same, so the kick residues on VS add up to about 2.9 times one slot's, and nothing measured the kick charge.
      - high
      - The comparator bench prints the charge each input takes at evaluation and at reset and its decision-dependent part. Summing the residues over a run of equal decisions belongs to the loop study.
-     - Evaluation takes 19.8 fC to 21.1 fC, reset gives it back within 0.1%, and the part that follows the decision is 0.2 fC to 1.2 fC. The loop study injects these charges (open:study:loop).
+     - Evaluation takes 20.2 fC to 21.6 fC, reset gives it back within 0.1%, and the part that follows the decision is 0.3 fC to 1.4 fC. The loop study injects these charges (open:study:loop).
    * - DR25
      - A StrongARM on this kit cannot hold 3 mV of offset sigma with its delay and kickback rows, since its pair gives little gain before the latch fires.
      - high
      - The double tail, whose first stage integrates with gain, was tried first. Offset sigma is held by the project's row of 3 mV at tt and ss_hot.
-     - 2.90 mV at tt and 3.14 mV at ss_hot over 100 samples, so the 3 mV row is missed at ss_hot. The lock admits no project row to signoff/pending, so it is printed as a stretch row, and open:study:loop carries the figure.
+     - 3.18 mV at tt and 3.59 mV at ss_hot over 100 samples, so the 3 mV row is missed at both. The lock admits no project row to signoff/pending, so it is printed as a stretch row, and open:study:loop carries the figure.
    * - DR26
      - A latch tied straight to the comparator outputs loads them by its held state and toggles a held 1 mV decision every cycle, and alternating benches hide it.
      - high
@@ -164,7 +164,7 @@ A reading of the comparator plan and two probes of StrongARM and double-tail com
      - The 600 ps row had 22 ps of margin at schematic level before extraction.
      - high
      - Measure after extraction, and let the loop study run at the delay reached.
-     - Extraction adds 175 ps at ss_hot, from 506 ps on the schematic to 681 ps (452 ps at tt, 333 ps at ff_cold), so comparator_delay_1mv stays pending with that figure, and the loop study must run at it.
+     - Extraction added 175 ps at ss_hot on one candidate, from 506 ps on the schematic to 681 ps. The cell takes 698 ps at 1 mV there (469 ps at tt, 347 ps at ff_cold), so comparator_delay_1mv stays pending with that figure, and the loop study must run at it.
    * - DR28
      - A trim set while RST_N is low never gets a comparison, because phasegen holds every P[k].
      - high
@@ -199,7 +199,12 @@ Findings on the built comparator
      - One p-tap ring around every NMOS of the cell, and a metal jumper between the two n-well rings, which share no well.
      - In the extracted netlist every piece of VSS lies within 210 Ohm of the VSS port along the wiring, and the decision swings fully at every corner.
    * - B3
-     - Each comparator draws 52 uA to 71 uA from VIN at 100 MHz, so eight draw 410 uA to 570 uA, against 60 uA in the quiescent budget.
+     - Each comparator draws 52 uA to 72 uA from VIN at 100 MHz, so eight draw 420 uA to 580 uA, against 60 uA in the quiescent budget.
      - high
      - Still open. The budget or the comparator has to change before the top level, and the efficiency row will show it.
      - vin_current_ua of the comparator bench; dldo:spec:efficiency_10ma. Not built yet.
+   * - B4
+     - At 1 mV both latch outputs rise together before the latch resolves. With a 2 um buffer PMOS the losing side's buffer output fell to 0.31 V of 1.32 V at ff_cold, so both stops cut the first stage and both latch inputs fell. One CI run decided the first -1 mV cycle wrong at ff_cold, and three other runs of the same design did not.
+     - high
+     - Buffer PMOS of 4 um, which keeps the losing side's buffer output above 0.49 V at every corner.
+     - comparator_wrong_decisions at every corner, and the losing side's lowest level in the comparator note. That level is not a row of its own.

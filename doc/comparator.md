@@ -37,12 +37,12 @@ Every size lives in the schematic. The layout generator reads the sizes from the
 | latch NMOS | Mlatchn1, Mlatchn2 | 2 / 0.13, 2 |
 | second-stage tail | Mtail2a, Mtail2b, one each side of the centre | 12 / 0.13, 3 each |
 | clock inverter | Mclockp, Mclockn | 2 / 0.13, 1 and 3 / 0.13, 1 |
-| buffers | Mbuffer1p, Mbuffer2p and Mbuffer1n, Mbuffer2n | 2 / 0.13, 1 and 6 / 0.13, 2 |
+| buffers | Mbuffer1p, Mbuffer2p and Mbuffer1n, Mbuffer2n | 4 / 0.13, 2 and 6 / 0.13, 2 |
 | NAND latch, input PMOS | Mdecisionp1 (ob1), Mcomplementp1 (ob2) | 6 / 0.13, 2 |
 | NAND latch, feedback PMOS | Mdecisionp2, Mcomplementp2 | 1 / 0.13, 1 |
 | NAND latch, series NMOS | Mdecisionn1, Mdecisionn2, Mcomplementn1, Mcomplementn2 | 3 / 0.13, 1 |
 
-On the first layout, o1 and o2 rose together to about 0.55 V at ss_hot at 1 mV before the latch resolved. Buffers with a 0.5 um PMOS switch below that, so both latch inputs fell and the decision waited until the losing side recovered. The buffers' 2 um PMOS sets the switching point higher, and on the final layout it took the delay at ss_hot from 727 ps to 681 ps (candidates k and m below).
+At 1 mV, o1 and o2 rise together before the latch resolves, to about 0.55 V at ss_hot on the first layout. A buffer that switches below that level lets both latch inputs fall, and the decision then waits for the losing side to recover, or is left to a race. The buffers' 4 um PMOS sets their switching point high enough to keep the losing side's buffer output above 0.49 V at every corner (candidates m to u below).
 
 ## Layout
 
@@ -93,34 +93,34 @@ The ramp uses ideal sources. In a first try through the bench's networks, on an 
 
 ## Results
 
-`signoff run signoff/dldo.toml` on the extracted layout with wire resistance, on the design of commit 615560b (the later commits change no size or geometry). drc, lvs and pex pass for the comparator, and so do the two planted faults that break it (comparator_clock_open and input_pair_halved, both caught by lvs).
+`bash .ci/run` on a clean clone of commit 20cd676, which runs `signoff run signoff/dldo.toml` on the extracted layout with wire resistance. drc, lvs and pex pass for the comparator. The two planted faults that break it, comparator_clock_open and input_pair_halved, are both caught by lvs.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| delay_rise_1mv_ps / delay_fall_1mv_ps | 452 / 444 | 675 / 681 | 333 / 318 | |
-| delay_1mv_ps | 452 | 681 | 333 | at most 600, missed at ss_hot |
-| delay_3mv_ps | 408 | 616 | 299 | |
-| delay_10mv_ps | 365 | 542 | 274 | |
-| delay_30mv_ps | 331 | 487 | 252 | |
-| kickback_mv | 4.32 | 3.97 | 4.44 | at most 5, met |
+| delay_rise_1mv_ps / delay_fall_1mv_ps | 469 / 452 | 698 / 694 | 347 / 324 | |
+| delay_1mv_ps | 469 | 698 | 347 | at most 600, missed at ss_hot |
+| delay_3mv_ps | 415 | 628 | 304 | |
+| delay_10mv_ps | 370 | 550 | 278 | |
+| delay_30mv_ps | 335 | 493 | 255 | |
+| kickback_mv | 4.44 | 4.07 | 4.58 | at most 5, met |
 | wrong_decisions | 0 | 0 | 0 | at most 0, met |
-| vref_evaluation_fc / vref_reset_fc | 20.9 / -20.9 | 19.8 / -19.8 | 21.0 / -21.0 | |
-| vref_decision_fc | 0.64 | 0.22 | 1.15 | |
-| sense_evaluation_fc / sense_reset_fc | 21.0 / -21.0 | 19.8 / -19.8 | 21.1 / -21.1 | |
-| sense_decision_fc | 0.59 | 0.17 | 1.09 | |
-| vin_current_ua | 58.1 | 51.5 | 71.1 | |
-| offset_mv, no mismatch | -1.08 | -0.98 | -1.20 | -2 to +2 mV, met |
-| offset sigma (mean), 100 samples | 2.90 (-0.81) | 3.14 (-0.68) | | 5 mV at tt met; 3 mV missed at ss_hot |
+| vref_evaluation_fc / vref_reset_fc | 21.4 / -21.4 | 20.2 / -20.2 | 21.6 / -21.6 | |
+| vref_decision_fc | 0.78 | 0.31 | 1.36 | |
+| sense_evaluation_fc / sense_reset_fc | 21.5 / -21.5 | 20.3 / -20.3 | 21.6 / -21.6 | |
+| sense_decision_fc | 0.72 | 0.26 | 1.30 | |
+| vin_current_ua | 59.2 | 52.5 | 72.0 | |
+| offset_mv, no mismatch | -1.08 | -0.95 | -1.20 | -2 to +2 mV, met |
+| offset sigma (mean), 100 samples | 3.18 (-0.77) | 3.59 (-0.68) | | 5 mV at tt met; 3 mV missed at tt and ss_hot |
 
-The cell measures 1,393 um2 (comparator.area_um2), and its wiring adds 165 fF (comparator.wiring_fF).
+The cell measures 1,393 um2 (comparator.area_um2), and its wiring adds 166 fF (comparator.wiring_fF).
 
-- The charge each input takes at evaluation is given back at reset within 0.1%. The part that follows the decision is 0.2 fC to 1.2 fC, up to about 5% of the total. The plan's StrongARM probe found under 0.02 fC, and we have not traced the difference.
+- The charge each input takes at evaluation is given back at reset within 0.1%. The part that follows the decision is 0.3 fC to 1.4 fC, up to about 6% of the total. The plan's StrongARM probe found under 0.02 fC, and we have not traced the difference.
 - The systematic offset is negative at every corner, about -1 mV. It comes mostly from the bench rather than the cell: vref's kick stays on its 5 pF behind 10 kOhm, while sense recovers through 600 Ohm, so at the second evaluation vref sits lower.
-- Eight comparators draw 410 uA to 570 uA from VIN at 100 MHz, against the 60 uA that the quiescent budget allows them. At tt one comparator takes 0.58 pC per cycle, as if 480 fF were charged to VIN each cycle. We have not split it by node.
+- Eight comparators draw 420 uA to 580 uA from VIN at 100 MHz, against the 60 uA that the quiescent budget allows them. At tt one comparator takes 0.59 pC per cycle, as if 490 fF were charged to VIN each cycle. We have not split it by node.
 
 ## Candidates
 
-The go/no-go at ss_hot asked for 600 ps to the held decision, 5 mV of kick and 3 mV of offset sigma over 100 samples, all after RC extraction. No candidate met all three, so the go/no-go fails. The cell, candidate m below, is the fastest that meets the kick and wrong-decision rows at every corner with a 16/0.3 um pair. A larger pair breaks the kick row at ff_cold, and a shorter one raises the sigma towards 4 mV or more. The cell misses 600 ps by 81 ps at ss_hot, and 3 mV of sigma by 0.14 mV there. The offset trim of the plan comes with the next comparator.
+The go/no-go at ss_hot asked for 600 ps to the held decision, 5 mV of kick and 3 mV of offset sigma over 100 samples, all after RC extraction. No candidate met all three, so the go/no-go fails. The cell, candidate s below, uses a 16/0.3 um pair and is the fastest candidate we found that meets the kick and wrong-decision rows at every corner with margin on its buffers' switching point. A larger pair breaks the kick row at ff_cold, and a shorter one raises the sigma towards 4 mV or more. The cell misses 600 ps by 98 ps at ss_hot, and 3 mV of sigma at tt (3.18 mV) and at ss_hot (3.59 mV). The offset trim of the plan comes with the next comparator.
 
 Every figure below is at ss_hot unless a corner is named. Delays are rise / fall at 1 mV in ps, kick in mV, sigma and mean of offset over 100 samples in mV.
 
@@ -162,15 +162,30 @@ After RC extraction of the final layout, on the project's benches. Sigma of m is
 | h | f with NAND feedback PMOS 1/0.13 | 661 / 704 | 4.69 / 5.03 / 5.17 | 3.87 |
 | i | h with pair 16/0.13 | 642 / 693 | 3.72 / 4.08 / 4.30 | |
 | k | b with stop 3/0.13, feedback PMOS 1/0.13 | 727 / 697 | 4.36 / 4.70 / 4.75 | |
-| m, the cell | k with buffers 2/0.13 and 6/0.13 | 675 / 681 | 3.97 / 4.32 / 4.44 | 3.14 (-0.68), tt 2.90 (-0.81) |
+| m | k with buffers 2/0.13 and 6/0.13 | 675 / 681 | 3.97 / 4.32 / 4.44 | 3.14 (-0.68), tt 2.90 (-0.81) |
 | o | k with buffers 3/0.13 and 8/0.13 | 665 / 686 | 3.88 / 4.24 / 4.37 | |
 | q | m with pair 20/0.3 x 4 | 698 / 690 | 4.49 / 4.91 / 5.09, one wrong decision at ff_cold | |
+| r | m with buffer PMOS 3/0.13 | 690 / 687 | 4.03 / 4.39 / 4.52 | |
+| s, the cell | m with buffer PMOS 4/0.13 x 2 | 698 / 694 | 4.07 / 4.44 / 4.57 | 3.59 (-0.68), tt 3.18 (-0.77) |
+| t | r with buffer NMOS 4/0.13 x 2 | 738 / 708 | 4.32 / 4.69 / 4.81 | |
+| u | m with buffer PMOS 6/0.13 x 2 | 726 / 707 | 4.20 / 4.59 / 4.74 | |
+
+m first looked best, with no wrong decision in three runs, but a fourth run of the same design, in CI, decided the first -1 mV cycle wrong at ff_cold. At 1 mV both latch outputs rise together before the latch resolves, and the losing side's buffer output dipped to 0.31 V of 1.32 V at ff_cold. Once both buffer outputs fall, both stops cut the first stage and both latch inputs pull their outputs high, so the decision is left to a race. We measured the lowest level the losing buffer output reaches during evaluation over cycles 1 to 10 of the bench, on the extracted layout:
+
+| candidate | buffer PMOS | ss_hot (V) | tt (V) | ff_cold (V) |
+|---|---|---|---|---|
+| m | 2/0.13 | | | 0.31 |
+| r | 3/0.13 | | | 0.50 |
+| s, the cell | 4/0.13 x 2 | 0.49 | 0.58 | 0.56 |
+| u | 6/0.13 x 2 | 0.56 | 0.64 | 0.63 |
+
+The cell takes s, which keeps the losing side above 0.49 V at every corner for 17 ps more than m at ss_hot. u keeps more margin for 28 ps more. The stronger buffer also raised the offset sigma over 100 samples from 3.14 mV to 3.59 mV at ss_hot and from 2.90 mV to 3.18 mV at tt, and we have not traced why.
 
 Each row was built in a scratch clone with the sizes edited in the schematic, checked with `signoff run signoff/dldo.toml --only drc,lvs,pex`, and simulated with `signoff sim signoff/dldo.toml comparator --corner CORNER` (sigma: `signoff sim signoff/dldo.toml comparator_offset --samples 100`, with `--schematic` where the table says so). The schematic-level rows come from the sizing study's scripts, which are not part of the project.
 
 ## What extraction costs
 
-The cell takes 506 ps at 1 mV at ss_hot on the schematic and 681 ps on the extracted layout, with capacitance and wire resistance both. On candidate b at ss_hot with ideal input sources, the half-swing crossings move as follows.
+Candidate m took 506 ps at 1 mV at ss_hot on the schematic and 681 ps on the extracted layout, with capacitance and wire resistance both. On candidate b at ss_hot with ideal input sources, the half-swing crossings move as follows.
 
 | node | schematic (ps) | extracted (ps) |
 |---|---|---|

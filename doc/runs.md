@@ -42,13 +42,15 @@ One offset sample of the `comparator_offset` bench, thirteen short transients, t
 
 ## CI with the comparator
 
-`bash .ci/run` on a clean clone of commit b0d66d6, run as above. It builds the eight test cells and the comparator, with the comparator's netlist and both benches from xschem, and ended with `SIGNOFF OPEN` and `183 passed, 0 failed`.
+`bash .ci/run` on a clean clone of commit 20cd676, run as above. It builds the eight test cells and the comparator, with the comparator's netlist and both benches from xschem, and ended with `SIGNOFF OPEN` and `183 passed, 0 failed`.
 
 | stage | wall time (s) |
 |---|---|
 | tools and build | 1 |
 | tests (`make test`) | 39 |
-| signoff | 717 |
-| whole run | 757 |
+| signoff | 768 |
+| whole run | 808 |
 
-Inside signoff the spec check took 704 s, nearly all of it the 200 mismatch samples of the `comparator_offset` bench at tt and ss_hot on the extracted layout. drc took 6 s and the three planted faults 13 s.
+Inside signoff the spec check took 756 s, nearly all of it the 200 mismatch samples of the `comparator_offset` bench at tt and ss_hot on the extracted layout. drc took 5 s and the three planted faults 11 s.
+
+The same command on fae17d5, the design before the buffers' PMOS grew to 4 um, ended with `SIGNOFF FAIL`: comparator_wrong_decisions counted one wrong decision at ff_cold, where three earlier runs of that design counted none (design review B4). A run on b0d66d6, of the same design, had ended `SIGNOFF OPEN` in 757 s.
