@@ -294,6 +294,19 @@ test comparator-bench-offset-high-level-short {a high level of 89 percent of VIN
     bench::verdict comparator_offset behavioural {standin_high 0.89 standin_offset 2.5m}
 } -result failed
 
+# A decision left at half of VIN inside the range marks the threshold, and
+# at an end of the range it voids the run. The search reaches the trial of
+# 2.5 mV, so it returns that trial exactly, where a search that ran on would
+# end at 2.516 mV.
+test comparator-bench-offset-undecided-inside {undecided within 0.2 mV of an offset of 2.5 mV} -body {
+    bench::within [bench::figure comparator_offset behavioural {standin_offset 2.5m standin_undecided 0.2m} offset_mv 4] 2.5 0.001
+} -result ok
+
+test comparator-bench-offset-undecided-end {undecided over the whole range} -body {
+    list [bench::verdict comparator_offset behavioural {standin_offset 2.5m standin_undecided 40m}] \
+        [bench::reason comparator_offset behavioural {standin_offset 2.5m standin_undecided 40m}]
+} -match glob -result {failed {Error: the decision is unresolved at an end of the search range*}}
+
 test comparator-bench-offset-high-level-enough {a high level of 91 percent of VIN} -body {
     bench::within [bench::figure comparator_offset behavioural {standin_high 0.91 standin_offset 2.5m} offset_mv 4] 2.5 0.016
 } -result ok

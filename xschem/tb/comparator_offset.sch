@@ -81,8 +81,14 @@ repeat 13
     quit 1
   end
   if (held gt 0.1 * supply) and (held lt 0.9 * supply)
-    echo Error: the decision is unresolved at a trial of $&trial V
-    quit 1
+    if step lt 2
+      echo Error: the decision is unresolved at an end of the search range ($&trial V)
+      quit 1
+    end
+* Inside the range a decision left unresolved puts the trial on the threshold.
+    let lower = trial
+    let upper = trial
+    break
   end
   let high = held gt 0.5 * supply
   if step eq 0

@@ -1,5 +1,5 @@
 .param standin_offset=0 standin_hysteresis=0 standin_polarity=1
-.param standin_rise=300p standin_fall=300p standin_high=1
+.param standin_rise=300p standin_fall=300p standin_high=1 standin_undecided=0
 .param standin_vref_kick=0 standin_vref_kick_high=0 standin_sense_kick=0
 .subckt comparator clock vref sense decision VIN VSS
 * Lossless lines delay the clock, so the decision crosses half of VIN
@@ -24,7 +24,9 @@ Bstate VSS state I = (v(sample, VSS) - v(state, VSS)) * ((v(sample, VSS) > 0.5 *
 + ? (v(clock_rise, VSS) > 0.5 * v(VIN, VSS)) : (v(clock_fall, VSS) > 0.5 * v(VIN, VSS)))
 Cstate state VSS 1p
 Rstate_leak state VSS 1T
-Bdecision decision VSS V = {standin_high} * v(state, VSS)
+* Within standin_undecided of the threshold the decision stays at half of VIN.
+Bdecision decision VSS V = (abs({standin_polarity} * v(sense, vref) - {standin_offset}) < {standin_undecided})
++ ? 0.5 * v(VIN, VSS) : {standin_high} * v(state, VSS)
 * charge taken while the clock is high
 Bvref vref VSS I = ({standin_vref_kick} + {standin_vref_kick_high} * (v(want, VSS) > 0.5 * v(VIN, VSS)))
 + * (v(clock, VSS) > 0.5 * v(VIN, VSS))

@@ -56,7 +56,7 @@ From the bottom, the cell stacks:
 
 The pair, the second-stage inputs and both latch halves share one centre line. dp and dn run on jumpers one lane either side of it, from the pair up to the resets, crossing the same rows, so that both carry the same wiring. o1 and o2 run on jumpers from the latch PMOS straps down to the buffers, again mirror images of each other. The two n-well rings share no well, so a Metal3 jumper outside the rings joins their VIN sides.
 
-The second-stage inputs are narrower than the input pair, which leaves room beside them for trim devices on dp and dn.
+The p-tap ring is as wide as the logic band, so beside the second-stage inputs, outside the o1 and o2 jumpers, 2.5 um to 3.3 um of its width stay free on each side for trim devices on dp and dn.
 
 ## Benches
 
@@ -76,7 +76,7 @@ The `comparator` bench runs one transient of 17 cycles. In mV, sense minus vref 
 | sense_evaluation_fc, sense_reset_fc, sense_decision_fc | the same for sense |
 | vin_current_ua | the VIN current averaged over cycles 1 to 10, at 100 MHz |
 
-The `comparator_offset` bench finds the input-referred offset of one sample, the value of sense minus vref at which the decision flips. Each comparison starts from the operating point with the clock low, evaluates once at +30 mV, which decides low, and once at the trial value 5 ns later, and reads the held decision at 8.5 ns. The search first checks both ends of -32 mV to +32 mV and stops with an error unless they decide high and low, then halves the range eleven times, which leaves it 31 uV wide. Its figure offset_mv serves three rows:
+The `comparator_offset` bench finds the input-referred offset of one sample, the value of sense minus vref at which the decision flips. Each comparison starts from the operating point with the clock low, evaluates once at +30 mV, which decides low, and once at the trial value 5 ns later, and reads the held decision at 8.5 ns. The search first checks both ends of -32 mV to +32 mV and stops with an error unless they decide high and low, then halves the range eleven times, which leaves it 31 uV wide. A decision still between 10% and 90% of VIN at the read, inside the range, ends the search at that trial, since the trial then sits on the threshold. One CI run met this on one sample of 200, after an earlier run of the same design had resolved it, and the run gave no figure under the first rule, which voided the run at any unresolved decision. Its figure offset_mv serves three rows:
 
 | row | samples and corners | limit |
 |---|---|---|
@@ -151,7 +151,7 @@ After RC extraction of the first layout (the same logic, placed above the core),
 
 A timeline of J1 showed 428 ps from the clock to o1 at half swing and 433 ps more through regeneration, the buffers and the NOR latch. The final layout therefore drops one buffer per side and takes a NAND latch, which ob1 and ob2 drive directly, and it moves the logic below the tail stack, next to the stops.
 
-After RC extraction of the final layout, on the project's benches. Sigma of m is from the extracted layout, that of h from the schematic:
+After RC extraction of the final layout, on the project's benches. Sigma of m and s is from the extracted layout, that of h from the schematic:
 
 | candidate | changes | delay | kick at ss_hot / tt / ff_cold | sigma (mean) |
 |---|---|---|---|---|
@@ -194,4 +194,4 @@ Candidate m took 506 ps at 1 mV at ss_hot on the schematic and 681 ps on the ext
 | ob1 | 368 | 579 |
 | decision | 430 | 667 |
 
-The largest wiring loads are o1 and o2 (29 fF each, mostly to the common rails of the latch rows), tail2 (28 fF), tail (24 fF) and dp and dn (14 fF each), from the run on k3 with fewer fingers. Each matched row keeps every output rail between two rails of its common net over the whole row, which balances the pair but loads every fast node, and the long jumpers between the core and the logic add to o1, o2, ob1 and ob2. The wire resistance on the tail and ground paths is 100 Ohm to 130 Ohm, which degenerates the first stage. Lighter rows for the latch and the second stage, or a core that needs fewer matched rows, are the levers left.
+The largest wiring loads are o1 and o2 (29 fF each, mostly to the common rails of the latch rows), tail2 (28 fF), tail (24 fF) and dp and dn (14 fF each), from the run on k3 with fewer fingers. Each matched row keeps every output rail between two rails of its common net over the whole row, which balances the pair but loads every fast node, and the long jumpers between the core and the logic add to o1, o2, ob1 and ob2. On candidate f the wiring from the tail and ground labels to their devices runs through 100 Ohm to 130 Ohm, which degenerates the first stage. Lighter rows for the latch and the second stage, or a core that needs fewer matched rows, are the levers left.
