@@ -42,15 +42,19 @@ One offset sample of the `comparator_offset` bench, thirteen short transients, t
 
 ## CI with the comparator
 
-`bash .ci/run` on a clean clone of commit 20cd676, run as above. It builds the eight test cells and the comparator, with the comparator's netlist and both benches from xschem, and ended with `SIGNOFF OPEN` and `183 passed, 0 failed`.
+`bash .ci/run` on a clean clone of commit 8c8c38f, run as above. It builds the eight test cells and the comparator, with the comparator's netlist and both benches from xschem, and ended with `SIGNOFF OPEN` and `185 passed, 0 failed`.
 
 | stage | wall time (s) |
 |---|---|
 | tools and build | 1 |
-| tests (`make test`) | 39 |
-| signoff | 768 |
-| whole run | 808 |
+| tests (`make test`) | 50 |
+| signoff | 784 |
+| whole run | 835 |
 
-Inside signoff the spec check took 756 s, nearly all of it the 200 mismatch samples of the `comparator_offset` bench at tt and ss_hot on the extracted layout. drc took 5 s and the three planted faults 11 s.
+Inside signoff the spec check took 771 s, nearly all of it the 200 mismatch samples of the `comparator_offset` bench at tt and ss_hot on the extracted layout. drc took 6 s and the three planted faults 12 s.
 
-The same command on fae17d5, the design before the buffers' PMOS grew to 4 um, ended with `SIGNOFF FAIL`: comparator_wrong_decisions counted one wrong decision at ff_cold, where three earlier runs of that design counted none (design review B4). A run on b0d66d6, of the same design, had ended `SIGNOFF OPEN` in 757 s.
+The earlier runs of this work:
+
+- 20cd676, the same design with the first rule for an unresolved offset decision, ended `SIGNOFF OPEN` in 808 s. Its figures are the ones in the comparator note.
+- dd53fd0, the same design again, ended `SIGNOFF OPEN`, but the 3 mV offset budget row went unmeasured. One sample's search had left a decision unresolved inside its range, which the first rule counted as a failed run.
+- fae17d5, the design before the buffers' PMOS grew to 4 um, ended `SIGNOFF FAIL`. comparator_wrong_decisions counted one wrong decision at ff_cold, where three earlier runs of that design had counted none (design review B4).
