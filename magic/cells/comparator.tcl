@@ -93,8 +93,8 @@ namespace eval wiring {
     variable width 300
 }
 
-proc wiring::nm {um} {
-    return [shiprim::nm $um]
+proc wiring::to_nm {rect} {
+    lmap v $rect {shiprim::nm $v}
 }
 
 proc wiring::add {result} {
@@ -102,11 +102,7 @@ proc wiring::add {result} {
     dict for {net pieces} [dict get $result terminals] {
         foreach piece $pieces {
             lassign $piece layer rect
-            set r {}
-            foreach v $rect {
-                lappend r [nm $v]
-            }
-            dict lappend rails $net [list $layer $r]
+            dict lappend rails $net [list $layer [to_nm $rect]]
         }
     }
     return $result
@@ -193,24 +189,22 @@ proc wiring::rail {net x0 y x1} {
     dict lappend rails $net [list metal2 $r]
 }
 
-# The y of the centre of a net's rail in a placed group, by level order.
-proc wiring::rail_y {result net {index 0}} {
-    set pieces [lsearch -all -inline -index 0 [dict get $result terminals $net] metal2]
-    lassign [lindex [lsort -real -index {1 1} $pieces] $index 1] x0 y0 x1 y1
-    return [expr {([nm $y0] + [nm $y1]) / 2}]
+proc wiring::box {result} {
+    to_nm [dict get $result bbox]
 }
 
-proc wiring::box {result} {
-    set out {}
-    foreach v [dict get $result bbox] {
-        lappend out [nm $v]
-    }
-    return $out
+# One of a placed group's pieces of a net on a layer, in nm, counted from
+# the lowest (axis 1) or the leftmost (axis 0).
+proc wiring::piece {result net layer axis index} {
+    set pieces [lsearch -all -inline -index 0 [dict get $result terminals $net] $layer]
+    to_nm [lindex [lsort -real -index [list 1 $axis] $pieces] $index 1]
 }
 
 # WIRING HELPERS
+# The y of the centre of a net's rail, by level from the lowest.
 proc rail_y {result net {index 0}} {
-    return [wiring::rail_y $result $net $index]
+    lassign [wiring::piece $result $net metal2 1 $index] x0 y0 x1 y1
+    return [expr {($y0 + $y1) / 2}]
 }
 
 proc top_rail_y {result net} {
@@ -218,16 +212,14 @@ proc top_rail_y {result net} {
 }
 
 proc strap_x {result net {index 0}} {
-    set pieces [lsearch -all -inline -index 0 [dict get $result terminals $net] metal3]
-    lassign [lindex [lsort -real -index {1 0} $pieces] $index 1] x0 y0 x1 y1
-    return [expr {([shiprim::nm $x0] + [shiprim::nm $x1]) / 2}]
+    lassign [wiring::piece $result $net metal3 0 $index] x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2}]
 }
 
 # The x extent of a net's rail, the lowest first.
 proc rail_span {result net {index 0}} {
-    set pieces [lsearch -all -inline -index 0 [dict get $result terminals $net] metal2]
-    lassign [lindex [lsort -real -index {1 1} $pieces] $index 1] x0 y0 x1 y1
-    return [list [shiprim::nm $x0] [shiprim::nm $x1]]
+    lassign [wiring::piece $result $net metal2 1 $index] x0 y0 x1 y1
+    return [list $x0 $x1]
 }
 
 # A jumper that lands on every given y.
@@ -259,9 +251,13 @@ proc measured {primitive args} {
     return $result
 }
 
+proc extent {result} {
+    lassign [wiring::box $result] x0 y0 x1 y1
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
 proc measure {primitive args} {
-    lassign [dict get [measured $primitive {*}$args] bbox] x0 y0 x1 y1
-    return [list [shiprim::nm [expr {$x1 - $x0}]] [shiprim::nm [expr {$y1 - $y0}]]]
+    extent [measured $primitive {*}$args]
 }
 
 proc place {x y primitive args} {
@@ -317,9 +313,7 @@ lassign [measure common_centroid_pair {*}$pair_args] pair_w pair_h
 lassign [measure common_centroid_pair {*}$second_args] second_w second_h
 lassign [measure cross_coupled_latch {*}$latch_n_args] latch_n_w latch_n_h
 set latch_p_shape [measured cross_coupled_latch {*}$latch_p_args]
-lassign [dict get $latch_p_shape bbox] x0 y0 x1 y1
-set latch_p_w [shiprim::nm [expr {$x1 - $x0}]]
-set latch_p_h [shiprim::nm [expr {$y1 - $y0}]]
+lassign [extent $latch_p_shape] latch_p_w latch_p_h
 lassign [measure mos {*}$tail_args] tail_w tail_h
 lassign [measure mos {*}$stop1_args] stop_w stop_h
 lassign [measure mos {*}$reset1_args] reset_w reset_h
