@@ -78,7 +78,7 @@ C {lab_pin.sym} 660 0 0 0 {name=l15 sig_type=std_logic lab=clock}
 N 720 0 820 0 {lab=VIN}
 C {lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mreference
-l=0.3u
+l=0.2u
 w=16u
 ng=4
 m=1
@@ -94,7 +94,7 @@ C {lab_pin.sym} 360 200 0 0 {name=l19 sig_type=std_logic lab=vref}
 N 420 200 520 200 {lab=VSS}
 C {lab_pin.sym} 520 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Msense
-l=0.3u
+l=0.2u
 w=16u
 ng=4
 m=1
@@ -110,9 +110,9 @@ C {lab_pin.sym} 660 200 0 0 {name=l23 sig_type=std_logic lab=sense}
 N 720 200 820 200 {lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 400 0 0 {name=Mtail
-l=0.3u
-w=3.2u
-ng=1
+l=0.2u
+w=6.4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -160,8 +160,8 @@ C {lab_pin.sym} 670 800 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {SECOND STAGE} 1040 -160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=Mtail2a
 l=0.13u
-w=12u
-ng=3
+w=32u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -176,8 +176,8 @@ N 1270 0 1370 0 {lab=VIN}
 C {lab_pin.sym} 1370 0 0 1 {name=l40 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 0 0 0 {name=Mtail2b
 l=0.13u
-w=12u
-ng=3
+w=32u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -224,7 +224,7 @@ N 1420 200 1520 200 {lab=VIN}
 C {lab_pin.sym} 1520 200 0 1 {name=l48 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=Mlatchn1
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -240,7 +240,7 @@ N 1120 400 1220 400 {lab=VSS}
 C {lab_pin.sym} 1220 400 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=Mlatchn2
 l=0.13u
-w=2u
+w=4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -289,8 +289,8 @@ C {lab_pin.sym} 1520 600 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {BUFFERS} 1740 -160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=Mbuffer1p
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -305,7 +305,7 @@ N 1820 0 1920 0 {lab=VIN}
 C {lab_pin.sym} 1920 0 0 1 {name=l68 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=Mbuffer1n
 l=0.13u
-w=6u
+w=8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -321,8 +321,8 @@ N 1820 200 1920 200 {lab=VSS}
 C {lab_pin.sym} 1920 200 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=Mbuffer2p
 l=0.13u
-w=4u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -337,7 +337,7 @@ N 1820 400 1920 400 {lab=VIN}
 C {lab_pin.sym} 1920 400 0 1 {name=l84 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=Mbuffer2n
 l=0.13u
-w=6u
+w=8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -352,8 +352,8 @@ C {lab_pin.sym} 1760 600 0 0 {name=l87 sig_type=std_logic lab=o2}
 N 1820 600 1920 600 {lab=VSS}
 C {lab_pin.sym} 1920 600 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {SR LATCH} 2440 -160 0 0 0.5 0.5 {}
-T {decision = NAND(ob1, decisionb)} 2440 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=Mdecisionp1
+T {set by ob1, cleared through clear, held by two small inverters} 2440 -110 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=Mset
 l=0.13u
 w=6u
 ng=2
@@ -362,123 +362,122 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 2520 -30 2520 -50 {lab=VIN}
-C {lab_pin.sym} 2520 -50 0 1 {name=l97 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2520 -50 0 1 {name=l129 sig_type=std_logic lab=VIN}
 N 2520 30 2520 50 {lab=decision}
-C {lab_pin.sym} 2520 50 0 1 {name=l98 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 2520 50 0 1 {name=l130 sig_type=std_logic lab=decision}
 N 2480 0 2460 0 {lab=ob1}
-C {lab_pin.sym} 2460 0 0 0 {name=l99 sig_type=std_logic lab=ob1}
+C {lab_pin.sym} 2460 0 0 0 {name=l131 sig_type=std_logic lab=ob1}
 N 2520 0 2620 0 {lab=VIN}
-C {lab_pin.sym} 2620 0 0 1 {name=l100 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=Mdecisionp2
+C {lab_pin.sym} 2620 0 0 1 {name=l132 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=Mclear
 l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 2520 170 2520 150 {lab=VIN}
-C {lab_pin.sym} 2520 150 0 1 {name=l101 sig_type=std_logic lab=VIN}
-N 2520 230 2520 250 {lab=decision}
-C {lab_pin.sym} 2520 250 0 1 {name=l102 sig_type=std_logic lab=decision}
-N 2480 200 2460 200 {lab=decisionb}
-C {lab_pin.sym} 2460 200 0 0 {name=l103 sig_type=std_logic lab=decisionb}
-N 2520 200 2620 200 {lab=VIN}
-C {lab_pin.sym} 2620 200 0 1 {name=l104 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=Mdecisionn1
-l=0.13u
-w=3u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2520 370 2520 350 {lab=a1}
-C {lab_pin.sym} 2520 350 0 1 {name=l105 sig_type=std_logic lab=a1}
-N 2520 430 2520 450 {lab=VSS}
-C {lab_pin.sym} 2520 450 0 1 {name=l106 sig_type=std_logic lab=VSS}
-N 2480 400 2460 400 {lab=ob1}
-C {lab_pin.sym} 2460 400 0 0 {name=l107 sig_type=std_logic lab=ob1}
-N 2520 400 2620 400 {lab=VSS}
-C {lab_pin.sym} 2620 400 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=Mdecisionn2
+N 2520 170 2520 150 {lab=decision}
+C {lab_pin.sym} 2520 150 0 1 {name=l133 sig_type=std_logic lab=decision}
+N 2520 230 2520 250 {lab=VSS}
+C {lab_pin.sym} 2520 250 0 1 {name=l134 sig_type=std_logic lab=VSS}
+N 2480 200 2460 200 {lab=clear}
+C {lab_pin.sym} 2460 200 0 0 {name=l135 sig_type=std_logic lab=clear}
+N 2520 200 2620 200 {lab=VSS}
+C {lab_pin.sym} 2620 200 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=Mclearp
 l=0.13u
-w=3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 2820 370 2820 350 {lab=decision}
-C {lab_pin.sym} 2820 350 0 1 {name=l109 sig_type=std_logic lab=decision}
-N 2820 430 2820 450 {lab=a1}
-C {lab_pin.sym} 2820 450 0 1 {name=l110 sig_type=std_logic lab=a1}
-N 2780 400 2760 400 {lab=decisionb}
-C {lab_pin.sym} 2760 400 0 0 {name=l111 sig_type=std_logic lab=decisionb}
-N 2820 400 2920 400 {lab=VSS}
-C {lab_pin.sym} 2920 400 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {decisionb = NAND(ob2, decision)} 3040 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=Mcomplementp1
-l=0.13u
-w=6u
+w=4u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 3120 -30 3120 -50 {lab=VIN}
-C {lab_pin.sym} 3120 -50 0 1 {name=l113 sig_type=std_logic lab=VIN}
-N 3120 30 3120 50 {lab=decisionb}
-C {lab_pin.sym} 3120 50 0 1 {name=l114 sig_type=std_logic lab=decisionb}
-N 3080 0 3060 0 {lab=ob2}
-C {lab_pin.sym} 3060 0 0 0 {name=l115 sig_type=std_logic lab=ob2}
-N 3120 0 3220 0 {lab=VIN}
-C {lab_pin.sym} 3220 0 0 1 {name=l116 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 200 0 0 {name=Mcomplementp2
+N 2820 -30 2820 -50 {lab=VIN}
+C {lab_pin.sym} 2820 -50 0 1 {name=l137 sig_type=std_logic lab=VIN}
+N 2820 30 2820 50 {lab=clear}
+C {lab_pin.sym} 2820 50 0 1 {name=l138 sig_type=std_logic lab=clear}
+N 2780 0 2760 0 {lab=ob2}
+C {lab_pin.sym} 2760 0 0 0 {name=l139 sig_type=std_logic lab=ob2}
+N 2820 0 2920 0 {lab=VIN}
+C {lab_pin.sym} 2920 0 0 1 {name=l140 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=Mclearn
 l=0.13u
-w=1u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2820 170 2820 150 {lab=clear}
+C {lab_pin.sym} 2820 150 0 1 {name=l141 sig_type=std_logic lab=clear}
+N 2820 230 2820 250 {lab=VSS}
+C {lab_pin.sym} 2820 250 0 1 {name=l142 sig_type=std_logic lab=VSS}
+N 2780 200 2760 200 {lab=ob2}
+C {lab_pin.sym} 2760 200 0 0 {name=l143 sig_type=std_logic lab=ob2}
+N 2820 200 2920 200 {lab=VSS}
+C {lab_pin.sym} 2920 200 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=Mholdp1
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 3120 170 3120 150 {lab=VIN}
-C {lab_pin.sym} 3120 150 0 1 {name=l117 sig_type=std_logic lab=VIN}
-N 3120 230 3120 250 {lab=decisionb}
-C {lab_pin.sym} 3120 250 0 1 {name=l118 sig_type=std_logic lab=decisionb}
-N 3080 200 3060 200 {lab=decision}
-C {lab_pin.sym} 3060 200 0 0 {name=l119 sig_type=std_logic lab=decision}
-N 3120 200 3220 200 {lab=VIN}
-C {lab_pin.sym} 3220 200 0 1 {name=l120 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 400 0 0 {name=Mcomplementn1
+N 3120 -30 3120 -50 {lab=VIN}
+C {lab_pin.sym} 3120 -50 0 1 {name=l145 sig_type=std_logic lab=VIN}
+N 3120 30 3120 50 {lab=decision}
+C {lab_pin.sym} 3120 50 0 1 {name=l146 sig_type=std_logic lab=decision}
+N 3080 0 3060 0 {lab=decisionb}
+C {lab_pin.sym} 3060 0 0 0 {name=l147 sig_type=std_logic lab=decisionb}
+N 3120 0 3220 0 {lab=VIN}
+C {lab_pin.sym} 3220 0 0 1 {name=l148 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 200 0 0 {name=Mholdn1
 l=0.13u
-w=3u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 3120 370 3120 350 {lab=b1}
-C {lab_pin.sym} 3120 350 0 1 {name=l121 sig_type=std_logic lab=b1}
-N 3120 430 3120 450 {lab=VSS}
-C {lab_pin.sym} 3120 450 0 1 {name=l122 sig_type=std_logic lab=VSS}
-N 3080 400 3060 400 {lab=ob2}
-C {lab_pin.sym} 3060 400 0 0 {name=l123 sig_type=std_logic lab=ob2}
-N 3120 400 3220 400 {lab=VSS}
-C {lab_pin.sym} 3220 400 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 400 0 0 {name=Mcomplementn2
+N 3120 170 3120 150 {lab=decision}
+C {lab_pin.sym} 3120 150 0 1 {name=l149 sig_type=std_logic lab=decision}
+N 3120 230 3120 250 {lab=VSS}
+C {lab_pin.sym} 3120 250 0 1 {name=l150 sig_type=std_logic lab=VSS}
+N 3080 200 3060 200 {lab=decisionb}
+C {lab_pin.sym} 3060 200 0 0 {name=l151 sig_type=std_logic lab=decisionb}
+N 3120 200 3220 200 {lab=VSS}
+C {lab_pin.sym} 3220 200 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=Mholdp2
 l=0.13u
-w=3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 3420 -30 3420 -50 {lab=VIN}
+C {lab_pin.sym} 3420 -50 0 1 {name=l153 sig_type=std_logic lab=VIN}
+N 3420 30 3420 50 {lab=decisionb}
+C {lab_pin.sym} 3420 50 0 1 {name=l154 sig_type=std_logic lab=decisionb}
+N 3380 0 3360 0 {lab=decision}
+C {lab_pin.sym} 3360 0 0 0 {name=l155 sig_type=std_logic lab=decision}
+N 3420 0 3520 0 {lab=VIN}
+C {lab_pin.sym} 3520 0 0 1 {name=l156 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 200 0 0 {name=Mholdn2
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 3420 370 3420 350 {lab=decisionb}
-C {lab_pin.sym} 3420 350 0 1 {name=l125 sig_type=std_logic lab=decisionb}
-N 3420 430 3420 450 {lab=b1}
-C {lab_pin.sym} 3420 450 0 1 {name=l126 sig_type=std_logic lab=b1}
-N 3380 400 3360 400 {lab=decision}
-C {lab_pin.sym} 3360 400 0 0 {name=l127 sig_type=std_logic lab=decision}
-N 3420 400 3520 400 {lab=VSS}
-C {lab_pin.sym} 3520 400 0 1 {name=l128 sig_type=std_logic lab=VSS}
+N 3420 170 3420 150 {lab=decisionb}
+C {lab_pin.sym} 3420 150 0 1 {name=l157 sig_type=std_logic lab=decisionb}
+N 3420 230 3420 250 {lab=VSS}
+C {lab_pin.sym} 3420 250 0 1 {name=l158 sig_type=std_logic lab=VSS}
+N 3380 200 3360 200 {lab=decision}
+C {lab_pin.sym} 3360 200 0 0 {name=l159 sig_type=std_logic lab=decision}
+N 3420 200 3520 200 {lab=VSS}
+C {lab_pin.sym} 3520 200 0 1 {name=l160 sig_type=std_logic lab=VSS}

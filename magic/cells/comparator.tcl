@@ -65,21 +65,26 @@ proc size_of {group key} {
     return [dict get $::size $group $key]
 }
 
-# Each logic column as {name kind input output nmos pmos}, left to right,
-# with each device as {w nf}. The decision latch is two NAND gates, each
-# drawn as two columns.
+# Each logic column as {name input output nmos pmos}, left to right, with
+# each device as {w nf}, or empty where the column has no device of that
+# type. The decision latch is a set PMOS, a clear NMOS with the inverter
+# that drives it, and two small inverters that hold the state.
 set columns {}
-foreach {name kind input output nmos pmos} {
-    buffer1        inverter o1        ob1       Mbuffer1n     Mbuffer1p
-    nand1_a        nand_a   ob1       decision  Mdecisionn1   Mdecisionp1
-    nand1_b        nand_b   decisionb decision  Mdecisionn2   Mdecisionp2
-    nand2_b        nand_b   decision  decisionb Mcomplementn2 Mcomplementp2
-    nand2_a        nand_a   ob2       decisionb Mcomplementn1 Mcomplementp1
-    buffer2        inverter o2        ob2       Mbuffer2n     Mbuffer2p
-    clock_inverter inverter clock     clockb    Mclockn       Mclockp
+foreach {name input output nmos pmos} {
+    buffer1         o1        ob1       Mbuffer1n Mbuffer1p
+    set             ob1       decision  -         Mset
+    hold1           decisionb decision  Mholdn1   Mholdp1
+    hold2           decision  decisionb Mholdn2   Mholdp2
+    clear           clear     decision  Mclear    -
+    clear_inverter  ob2       clear     Mclearn   Mclearp
+    buffer2         o2        ob2       Mbuffer2n Mbuffer2p
+    clock_inverter  clock     clockb    Mclockn   Mclockp
 } {
-    lappend columns [list $name $kind $input $output \
-        [lrange [fingers $nmos] 0 1] [lrange [fingers $pmos] 0 1]]
+    set shapes {}
+    foreach device [list $nmos $pmos] {
+        lappend shapes [expr {$device eq "-" ? {} : [lrange [fingers $device] 0 1]}]
+    }
+    lappend columns [list $name $input $output {*}$shapes]
 }
 
 # WIRING
@@ -371,11 +376,19 @@ set column_gap 450
 set column_x [dict create]
 set column_width [dict create]
 foreach column $columns {
-    lassign $column name kind input output nmos pmos
-    lassign $nmos wn nfn
-    lassign $pmos wp nfp
-    lassign [measure mos -type nmos -w $wn -l 0.13 -nf $nfn -dummies 0 -gate a -drain b -source c] n_w n_h
-    lassign [measure mos -type pmos -w $wp -l 0.13 -nf $nfp -dummies 0 -gate a -drain b -source c] p_w p_h
+    lassign $column name input output nmos pmos
+    set n_w 0
+    set n_h 0
+    set p_w 0
+    set p_h 0
+    if {$nmos ne ""} {
+        lassign $nmos wn nfn
+        lassign [measure mos -type nmos -w $wn -l 0.13 -nf $nfn -dummies 0 -gate a -drain b -source c] n_w n_h
+    }
+    if {$pmos ne ""} {
+        lassign $pmos wp nfp
+        lassign [measure mos -type pmos -w $wp -l 0.13 -nf $nfp -dummies 0 -gate a -drain b -source c] p_w p_h
+    }
     set well [shiprim::rule_nm NW_c]
     dict set column_width $name [expr {max($n_w, $p_w - 2 * $well)}]
     dict set column_height $name [list $n_h $p_h]
@@ -385,7 +398,7 @@ set x [expr {$x_o1 - $in_offset}]
 set logic_p_h 0
 set logic_n_h 0
 foreach column $columns {
-    lassign $column name kind input
+    lassign $column name input
     # The o2 jumper from the core continues as the input jumper of its
     # buffer, or keeps clear of it.
     if {$input eq "o2"} {
@@ -406,21 +419,22 @@ set logic_n_bottom [expr {$logic_n_top - $logic_n_h}]
 set logic_p_top [expr {$logic_n_bottom - 3300}]
 set column_row [dict create]
 foreach column $columns {
-    lassign $column name kind input output nmos pmos
-    lassign $nmos wn nfn
-    lassign $pmos wp nfp
+    lassign $column name input output nmos pmos
     lassign [dict get $column_height $name] n_h p_h
     set x [dict get $column_x $name]
     set well [shiprim::rule_nm NW_c]
-    set n_args [list -type nmos -w $wn -l 0.13 -nf $nfn -dummies 0 -gate $input]
-    set p_args [list -type pmos -w $wp -l 0.13 -nf $nfp -dummies 0 -gate $input -drain $output -source VIN]
-    switch $kind {
-        inverter {lappend n_args -drain $output -source VSS}
-        nand_a {lappend n_args -drain ${name}_mid -source VSS}
-        nand_b {lappend n_args -drain [string map {_b _a} $name]_mid -source $output}
+    set n {}
+    set p {}
+    if {$nmos ne ""} {
+        lassign $nmos wn nfn
+        set n [place $x [expr {$logic_n_top - $n_h}] mos -type nmos -w $wn -l 0.13 -nf $nfn \
+            -dummies 0 -gate $input -drain $output -source VSS]
     }
-    set n [place $x [expr {$logic_n_top - $n_h}] mos {*}$n_args]
-    set p [place [expr {$x - $well}] [expr {$logic_p_top - $p_h}] mos {*}$p_args]
+    if {$pmos ne ""} {
+        lassign $pmos wp nfp
+        set p [place [expr {$x - $well}] [expr {$logic_p_top - $p_h}] mos -type pmos -w $wp -l 0.13 -nf $nfp \
+            -dummies 0 -gate $input -drain $output -source VIN]
+    }
     dict set column_row $name [list $n $p]
 }
 
@@ -443,10 +457,16 @@ set logic_n_rows {}
 set logic_p_rows {}
 foreach name [dict keys $column_row] {
     lassign [dict get $column_row $name] n p
-    lappend logic_n_rows $n
-    lappend logic_p_rows $p
+    if {$n ne ""} {
+        lappend logic_n_rows $n
+    }
+    if {$p ne ""} {
+        lappend logic_p_rows $p
+    }
 }
 set core_n_box [union [concat [list $stop1_row $stop2_row $tail_row $pair_row $second_row $latch_n_row] $logic_n_rows]]
+# The ring leaves a lane left of the stops for a ground jumper.
+lset core_n_box 0 [expr {[lindex $core_n_box 0] - 700}]
 set core_p_box [union [list $latch_p_row $reset1_row $reset2_row $tail2a_row $tail2b_row]]
 set logic_p_box [union $logic_p_rows]
 set clearance [shiprim::ring_clearance]
@@ -485,7 +505,7 @@ set bar_y [dict create]
 foreach net {clockb clock o1 o2 ob1 ob2} k {0 1 2 3 4 5} {
     dict set bar_y $net [expr {$logic_n_top + 300 + 600 * $k}]
 }
-foreach net {decision decisionb} k {0 1} {
+foreach net {decision decisionb clear} k {0 1 2} {
     dict set bar_y $net [expr {$logic_p_top + 750 + 600 * $k}]
 }
 set x_dp [expr {$centre - $lane}]
@@ -495,7 +515,7 @@ set x_dn [expr {$centre + $lane}]
 foreach net {ob1 ob2} row [list $stop1_row $stop2_row] {
     lassign [rail_span $row $net] r0 r1
     foreach column $columns {
-        lassign $column name kind input output
+        lassign $column name input output
         set x [dict get $column_x $name]
         foreach {track_net track_x} [list $input [expr {$x + $in_offset}] $output [expr {$x + $out_offset}]] {
             set apart [expr {abs($track_x - [set x_$net])}]
@@ -524,10 +544,15 @@ bridge VIN $reset1_row $reset2_row
 bridge clockb $tail2a_row $tail2b_row
 wiring::rail clockb $tail2b_x1 [rail_y $tail2b_row clockb] [expr {$x_clockb + 150}]
 set names [dict keys $column_row]
-foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
-    foreach band {0 1} {
-        set a [lindex [dict get $column_row $left] $band]
-        set b [lindex [dict get $column_row $right] $band]
+foreach band {0 1} {
+    set band_rows {}
+    foreach name $names {
+        set row [lindex [dict get $column_row $name] $band]
+        if {$row ne ""} {
+            lappend band_rows $row
+        }
+    }
+    foreach a [lrange $band_rows 0 end-1] b [lrange $band_rows 1 end] {
         foreach net [dict keys [dict get $a terminals]] {
             if {[dict exists $b terminals $net] && [rail_y $a $net] == [rail_y $b $net]} {
                 bridge $net $a $b
@@ -574,12 +599,10 @@ set bar_x [dict create \
     ob1 [list $x_ob1] ob2 [list $x_ob2] o1 [list $x_o1] o2 [list $x_o2] clock [list $x_clock] \
     clockb [list $x_clockb]]
 foreach column $columns {
-    lassign $column name kind input output
+    lassign $column name input output
     set x [dict get $column_x $name]
     dict lappend bar_x $input [expr {$x + $in_offset}]
-    if {$kind ne "nand_a"} {
-        dict lappend bar_x $output [expr {$x + $out_offset}]
-    }
+    dict lappend bar_x $output [expr {$x + $out_offset}]
 }
 # A net whose jumpers all share one x needs no bar.
 dict for {net xs} $bar_x {
@@ -625,13 +648,37 @@ foreach row [list $tail2a_row $tail2b_row] x [list [expr {$tail2a_x1 - 500}] [ex
 }
 join_at clockb $x_clockb [rail_y $tail2b_row clockb] [dict get $bar_y clockb]
 
+# ground straps
+# Through the ring alone, the stops and the logic sit about 90 Ohm from the
+# second stage's ground, which degenerates the first stage and slows the
+# buffers. A jumper inside each side of the ring joins them to the ground
+# rails of the second stage and the latch NMOS, which are extended to it.
+lassign $core_n_box n_x0 - n_x1
+set x_ground_left [expr {$n_x0 + 150}]
+set x_ground_right [expr {[lindex [wiring::box $stop2_row] 2] + 150 + [shiprim::rule_nm M3_b]}]
+set ground_ys {}
+foreach row [list $second_row $latch_n_row] {
+    foreach piece [lsearch -all -inline -index 0 [dict get $row terminals VSS] metal2] {
+        lassign [wiring::to_nm [lindex $piece 1]] r0 ry0 r1 ry1
+        set y [expr {($ry0 + $ry1) / 2}]
+        wiring::rail VSS [expr {$x_ground_left - 150}] $y $r0
+        wiring::rail VSS $r1 $y [expr {$x_ground_right + 150}]
+        lappend ground_ys $y
+    }
+}
+join_at VSS $x_ground_left [top_rail_y [lindex [dict get $column_row [lindex $names 0]] 0] VSS] {*}$ground_ys
+join_at VSS $x_ground_right [top_rail_y $stop2_row VSS] {*}$ground_ys
+
 # jumpers of the logic
 foreach column $columns {
-    lassign $column name kind input output
+    lassign $column name input output
     set x [dict get $column_x $name]
-    lassign [dict get $column_row $name] n p
-    join_at $input [expr {$x + $in_offset}] [rail_y $n $input] [rail_y $p $input] [dict get $bar_y $input]
-    if {$kind ne "nand_a"} {
-        join_at $output [expr {$x + $out_offset}] [rail_y $n $output] [rail_y $p $output] [dict get $bar_y $output]
+    set rows [lsearch -all -inline -not [dict get $column_row $name] {}]
+    foreach net [list $input $output] offset [list $in_offset $out_offset] {
+        set ys [list [dict get $bar_y $net]]
+        foreach row $rows {
+            lappend ys [rail_y $row $net]
+        }
+        join_at $net [expr {$x + $offset}] {*}$ys
     }
 }
