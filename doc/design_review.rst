@@ -74,7 +74,7 @@ First review
      - A kickback row at 10 kOhm and 2 pF limited the input pair to about 1.4 um2, which gives 4.6 mV offset sigma or more.
      - medium
      - VREF decoupling of 5 pF in the block and in the row's bench.
-     - comparator_kickback passes at every corner after RC extraction, at most 4.58 mV (ff_cold), with a pair of 4.8 um2 per device and 3.18 mV of offset sigma at tt, 3.59 mV at ss_hot (100 samples).
+     - comparator_kickback passes at every corner after RC extraction, at most 3.71 mV (ff_cold), with a pair of 3.2 um2 per device and 3.18 mV of offset sigma at tt, 3.45 mV at ss_hot (100 samples).
 
 The reviewers did not check a real comparator, OTA or driver, kickback onto the shared sense node, OTA stability, electromigration, or the sf and fs corners.
 
@@ -149,22 +149,22 @@ A reading of the comparator plan and two probes of StrongARM and double-tail com
      - At 0.5 mA nearly every decision is the same, so the kick residues on VS add up to about 2.9 times one slot's, and nothing measured the kick charge.
      - high
      - The comparator bench prints the charge each input takes at evaluation and at reset and its decision-dependent part. Summing the residues over a run of equal decisions belongs to the loop study.
-     - Evaluation takes 20.2 fC to 21.6 fC, reset gives it back within 0.1%, and the part that follows the decision is 0.3 fC to 1.4 fC. The loop study injects these charges (open:study:loop).
+     - Evaluation takes 17.0 fC to 18.3 fC, reset gives it back within 0.1%, and the part that follows the decision is 0.27 fC to 0.70 fC. The loop study injects these charges (open:study:loop).
    * - DR25
      - A StrongARM on this kit cannot hold 3 mV of offset sigma with its delay and kickback rows, since its pair gives little gain before the latch fires.
      - high
      - The double tail, whose first stage integrates with gain, was tried first. Offset sigma is held by the project's row of 3 mV at tt and ss_hot.
-     - 3.18 mV at tt and 3.59 mV at ss_hot over 100 samples, so the 3 mV row is missed at both. The lock admits no project row to signoff/pending, so it is printed as a stretch row, and open:study:loop carries the figure.
+     - 3.18 mV at tt and 3.45 mV at ss_hot over 100 samples, so the 3 mV row is missed at both. The lock admits no project row to signoff/pending, so it is printed as a stretch row, and open:study:loop carries the figure.
    * - DR26
      - A latch tied straight to the comparator outputs loads them by its held state and toggles a held 1 mV decision every cycle, and alternating benches hide it.
      - high
-     - One inverter on each output between the core and the latch, and a bench that holds -1 mV and then +1 mV for five cycles each after the opposite decision.
+     - One inverter on each output between the core and the latch, and a bench that holds -1 mV and then +1 mV for five cycles each after the opposite decision. The latch is a set PMOS and a clear NMOS behind those inverters, held by two small inverters.
      - comparator_wrong_decisions is 0 at every corner.
    * - DR27
      - The 600 ps row had 22 ps of margin at schematic level before extraction.
      - high
      - Measure after extraction, and let the loop study run at the delay reached.
-     - Extraction added 175 ps at ss_hot on one candidate, from 506 ps on the schematic to 681 ps. The cell takes 698 ps at 1 mV there (469 ps at tt, 347 ps at ff_cold), so comparator_delay_1mv stays pending with that figure, and the loop study must run at it.
+     - Extraction added 175 ps at ss_hot on one candidate, from 506 ps on the schematic to 681 ps, and the first cell took 698 ps. Ground straps, a set and clear latch and new sizes bring the cell to 581 ps at 1 mV at ss_hot after extraction (371 ps at tt, 258 ps at ff_cold), from 405 ps on its schematic, so comparator_delay_1mv passes with 19 ps of margin.
    * - DR28
      - A trim set while RST_N is low never gets a comparison, because phasegen holds every P[k].
      - high
@@ -174,12 +174,12 @@ A reading of the comparator plan and two probes of StrongARM and double-tail com
      - A slow StrongARM misses the delay row by 2.4 times, and a double tail has no margin on kick and offset at once.
      - medium
      - The double tail goes first, with a go/no-go at ss_hot on all three targets after extraction.
-     - No candidate passes after extraction. The comparator note lists each with its three figures.
+     - No candidate passes all three after extraction, since the 3 mV sigma is missed. The cell meets the delay and kickback rows. The comparator note lists each candidate with its figures.
    * - DR31
      - No double-tail sizing met 600 ps, 5 mV and 3 mV together, most of the kick builds after the decision, and the outputs rest low.
      - high
      - Stop the first stage once the latch has decided, and match the latch to the outputs' resting level.
-     - The stop halves the kick (9.56 mV without it, 4.43 mV with it, schematic). Behind one inverter each, the latch inputs rest high, so the latch is two NAND gates.
+     - The stop halves the kick (9.56 mV without it, 4.43 mV with it, schematic). Behind one inverter each, the latch inputs rest high, so the latch is set by a PMOS on ob1 and cleared by an NMOS driven from ob2 through an inverter. A NAND latch, the first choice, put both gates on the falling edge and cost about 75 ps there.
 
 Findings on the built comparator
 --------------------------------
@@ -199,12 +199,17 @@ Findings on the built comparator
      - One p-tap ring around every NMOS of the cell, and a metal jumper between the two n-well rings, which share no well.
      - In the extracted netlist every piece of VSS lies within 210 Ohm of the VSS port along the wiring, and the decision swings fully at every corner.
    * - B3
-     - Each comparator draws 52 uA to 72 uA from VIN at 100 MHz, so eight draw 420 uA to 580 uA, against 60 uA in the quiescent budget.
+     - Each comparator draws 56 uA to 81 uA from VIN at 100 MHz, so eight draw 450 uA to 650 uA, against 60 uA in the quiescent budget.
      - high
      - Still open. The budget or the comparator has to change before the top level, and the efficiency row will show it.
      - vin_current_ua of the comparator bench; dldo:spec:efficiency_10ma. Not built yet.
    * - B4
-     - At 1 mV both latch outputs rise together before the latch resolves. With a 2 um buffer PMOS the losing side's buffer output fell to 0.31 V of 1.32 V at ff_cold, so both stops cut the first stage and both latch inputs fell. One CI run decided the first -1 mV cycle wrong at ff_cold, and three other runs of the same design did not.
+     - At 1 mV both latch outputs rise together before the latch resolves, and the losing side's buffer output dips. Where it falls through its switching point, both stops cut the first stage and the latch decides by a race. One CI run decided the first -1 mV cycle wrong at ff_cold on a design with a 2 um buffer PMOS, and three other runs of that design did not. The levels first recorded for the fix were measured at 1.2 V at every corner. At the corner's supply the first cell's losing buffer output reached 0.19 V to 0.22 V at ff_cold, which left it almost no margin.
      - high
-     - Buffer PMOS of 4 um, which keeps the losing side's buffer output above 0.49 V at every corner.
-     - comparator_wrong_decisions at every corner, and the losing side's lowest level in the comparator note. That level is not a row of its own.
+     - Latch NMOS of 4 um and second-stage tail halves of 32 um, which hold the common rise low, and a clear inverter that switches low. The losing buffer output stays at 0.53 V or more at every corner, and the clear node at 0.27 V or less while o1 wins.
+     - comparator_wrong_decisions at every corner, and the levels in the comparator note, read with scratch decks. Those levels are not a row of their own.
+   * - B5
+     - The stops and the logic reached the core's ground only through the p-tap ring, and sat about 90 Ohm from the second stage's ground in the extracted netlist. Shorting all VSS resistance sped the 1 mV rise at ss_hot from 697 ps to 638 ps.
+     - medium
+     - A ground jumper inside each side of the ring from the stops and the logic to the second stage's ground rails.
+     - In the extracted cell, the logic and the stops sit 24 Ohm to 39 Ohm from the VSS port. The ground jumpers took 23 ps off each edge at ss_hot on the first cell's sizes.

@@ -382,6 +382,27 @@ test comparator-bench-offset-against-ramp {bisection and a slow ramp find one of
         [bench::within $bisection $ramp 0.3]
 } -result {{large enough} ok}
 
+# The same comparison over a ramp from -12 mV to +12 mV, which covers
+# the offset of seed 4 on the cell with the 0.2 um pair.
+proc bench::wide_ramp {text} {
+    string map {"first=-8m step=0.2m cycles=80" "first=-12m step=0.2m cycles=120"} [bench::ramp $text]
+}
+
+test comparator-bench-offset-against-wide-ramp {bisection and a wider slow ramp find one offset} -body {
+    set result [bench::run comparator_offset [list cell $offset_seed] {} bench::stiff]
+    set bisection [format %.4f [dict get $result figures offset_mv]]
+    set result [bench::run comparator_offset [list cell $offset_seed] {} bench::wide_ramp]
+    set log [bench::read_text [file join [dict get $result folder] run.log]]
+    if {![regexp {ramp_offset_mv = (\S+)} $log -> ramp]} {
+        return "the ramp printed no offset: [lindex [dict get $result errors] 0]"
+    }
+    if {![regexp {first=-12m step=0.2m cycles=120} [bench::read_text [file join [dict get $result folder] run.sp]]]} {
+        return "the ramp was not widened"
+    }
+    list [expr {abs($bisection) > 2 ? "large enough" : "offset $bisection mV is too small to tell"}] \
+        [bench::within $bisection $ramp 0.3]
+} -result {{large enough} ok}
+
 # Linear interpolation of the first rising crossing of LEVEL after T0.
 proc bench::crossing {times values level t0} {
     set previous_t ""

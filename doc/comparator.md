@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator decides, once per frame in its slot, whether the sensed output is below VREF, and holds that decision until its next slot. It is a two-stage dynamic comparator (double tail) with a first stage that stops once the latch has decided, one buffer on each output, and a NAND latch that holds the decision. Every device is an sg13_lv_nmos or sg13_lv_pmos of the kit. The schematic is `xschem/comparator.sch` with its symbol `xschem/comparator.sym`, and the layout is drawn by `magic/cells/comparator.tcl` from the primitives.
+The comparator decides, once per frame in its slot, whether the sensed output is below VREF, and holds that decision until its next slot. It is a two-stage dynamic comparator (double tail) with a first stage that stops once the latch has decided, one buffer on each output, and a set and clear latch that holds the decision. Every device is an sg13_lv_nmos or sg13_lv_pmos of the kit. The schematic is `xschem/comparator.sch` with its symbol `xschem/comparator.sym`, and the layout is drawn by `magic/cells/comparator.tcl` from the primitives.
 
 ## Ports
 
@@ -19,8 +19,9 @@ In reset the first-stage drains dp and dn are precharged to VIN, the second-stag
 
 - The first stage's tail runs through two series NMOS gated by the buffered outputs ob1 and ob2. Both are high until one latch output rises, so the first stage stops once the latch has decided. Most of the kick onto the inputs builds after the decision, while dp and dn discharge and the pair leaves saturation, so the stop cuts it by about half.
 - Each latch output drives one inverter, which is its only load outside the core. The latch holding the decision therefore never loads o1 or o2.
-- The outputs rest low, so the inverted outputs ob1 and ob2 rest high, and the latch is a pair of NAND gates that holds while both are high: decision = NAND(ob1, decisionb) and decisionb = NAND(ob2, decision). ob1 falling pulls decision high through one PMOS, and ob2 falling pulls it low through decisionb, so the falling edge takes one gate more than the rising edge.
-- An evaluation that has not resolved by the end of the slot leaves ob1 and ob2 high as long as neither output has crossed its buffer's switching point, and the decision then keeps its previous value.
+- The outputs rest low, so the buffered outputs ob1 and ob2 rest high. The held decision is a node with a set PMOS (Mset, gate ob1) to VIN and a clear NMOS (Mclear) to VSS, and two small cross-coupled inverters hold it between evaluations. An inverter on ob2 drives the clear NMOS, so its output `clear` rests low and rises when o2 wins. Either edge of the decision comes from one device that fights only the small hold inverters.
+- The clear inverter switches low, so that the losing side's buffer output, which dips during a 1 mV evaluation, leaves the clear NMOS nearly off while the set PMOS pulls the decision up.
+- An evaluation that has not resolved by the end of the slot leaves ob1 and ob2 high and clear low as long as neither output has crossed its buffer's switching point, and the decision then keeps its previous value.
 
 ## Sizes
 
@@ -28,21 +29,22 @@ Every size lives in the schematic. The layout generator reads the sizes from the
 
 | group | devices | W / L (um), fingers |
 |---|---|---|
-| input pair | Mreference (vref), Msense (sense) | 16 / 0.3, 4 fingers of 4 um, drawn as two units per device in ABBA order |
-| first-stage tail | Mtail | 3.2 / 0.3, 1 |
+| input pair | Mreference (vref), Msense (sense) | 16 / 0.2, 4 fingers of 4 um, drawn as two units per device in ABBA order |
+| first-stage tail | Mtail | 6.4 / 0.2, 2 |
 | first-stage stop | Mstop1 (ob1), Mstop2 (ob2), in series with the tail | 3 / 0.13, 4 |
 | first-stage resets | Mresetdp, Mresetdn | 1 / 0.13, 1 |
 | second-stage inputs | Minput1 (dp), Minput2 (dn) | 8 / 0.13, 4, common centroid |
 | latch PMOS | Mlatchp1, Mlatchp2 | 16 / 0.16, 4 |
-| latch NMOS | Mlatchn1, Mlatchn2 | 2 / 0.13, 2 |
-| second-stage tail | Mtail2a, Mtail2b, one each side of the centre | 12 / 0.13, 3 each |
+| latch NMOS | Mlatchn1, Mlatchn2 | 4 / 0.13, 2 |
+| second-stage tail | Mtail2a, Mtail2b, one each side of the centre | 32 / 0.13, 4 each |
 | clock inverter | Mclockp, Mclockn | 2 / 0.13, 1 and 3 / 0.13, 1 |
-| buffers | Mbuffer1p, Mbuffer2p and Mbuffer1n, Mbuffer2n | 4 / 0.13, 2 and 6 / 0.13, 2 |
-| NAND latch, input PMOS | Mdecisionp1 (ob1), Mcomplementp1 (ob2) | 6 / 0.13, 2 |
-| NAND latch, feedback PMOS | Mdecisionp2, Mcomplementp2 | 1 / 0.13, 1 |
-| NAND latch, series NMOS | Mdecisionn1, Mdecisionn2, Mcomplementn1, Mcomplementn2 | 3 / 0.13, 1 |
+| buffers | Mbuffer1p, Mbuffer2p and Mbuffer1n, Mbuffer2n | 2 / 0.13, 1 and 8 / 0.13, 2 |
+| set | Mset (ob1) | 6 / 0.13, 2 |
+| clear inverter | Mclearp, Mclearn (ob2) | 4 / 0.13, 2 and 3 / 0.13, 1 |
+| clear | Mclear (clear) | 8 / 0.13, 2 |
+| hold inverters | Mholdp1, Mholdn1 (decisionb to decision) and Mholdp2, Mholdn2 (decision to decisionb) | 0.3 / 0.13, 1 each |
 
-At 1 mV, o1 and o2 rise together before the latch resolves, to about 0.55 V at ss_hot on the first layout. A buffer that switches below that level lets both latch inputs fall, and the decision then waits for the losing side to recover, or is left to a race. The buffers' 4 um PMOS sets their switching point high enough to keep the losing side's buffer output above 0.49 V at every corner (candidates m to u below).
+At 1 mV, o1 and o2 rise together before the latch resolves, to about 0.55 V at ss_hot, and the losing side's buffer output dips while they do. A dip through the buffer's switching point turns on the losing side's stop and either the set PMOS or the clear inverter, and the decision is then left to a race (design review B4). The 4 um latch NMOS and the 32 um second-stage tail halves hold the common rise low enough that the losing buffer output stays above 0.53 V at every corner, which lets the buffers switch low, with a 2 um PMOS against an 8 um NMOS.
 
 ## Layout
 
@@ -50,13 +52,17 @@ At 1 mV, o1 and o2 rise together before the latch resolves, to about 0.55 V at s
 
 From the bottom, the cell stacks:
 
-- the logic PMOS (buffers, NAND latch, clock inverter) in an n-well ring of its own;
+- the logic PMOS (buffers, latch, clock inverter) in an n-well ring of its own;
 - one p-tap ring around all NMOS: the logic NMOS, a gap for the Metal4 bars between the logic and the core, the first-stage tail with the two stops, the input pair, the second-stage inputs and the latch NMOS;
 - an n-well ring around the core PMOS: the two resets, the latch PMOS and the two halves of the second-stage tail.
 
+The logic is a row of columns, each with its NMOS above and its PMOS below, in this order from the left: buffer1, set, the two hold inverters, clear, the clear inverter, buffer2 and the clock inverter. The set column has no NMOS and the clear column no PMOS. Within a band the devices line up at the top, and the rails of their supply join from column to column across a column that lacks a device there.
+
 The pair, the second-stage inputs and both latch halves share one centre line. dp and dn run on jumpers one lane either side of it, from the pair up to the resets, crossing the same rows, so that both carry the same wiring. o1 and o2 run on jumpers from the latch PMOS straps down to the buffers, again mirror images of each other. The two n-well rings share no well, so a Metal3 jumper outside the rings joins their VIN sides.
 
-The p-tap ring is as wide as the logic band, so beside the second-stage inputs, outside the o1 and o2 jumpers, 2.5 um to 3.3 um of its width stay free on each side for trim devices on dp and dn.
+Through the ring alone, the stops and the logic sat about 90 Ohm from the ground of the second stage in the extracted netlist, which degenerated the first stage and slowed the buffers. A ground jumper inside each side of the p-tap ring now joins the ground rails of the second-stage inputs and the latch NMOS, which are extended out to it, to the stops' ground rail on the right and the logic's on the left. The ring leaves a lane of 0.7 um left of the stops for the left jumper. In the extracted cell the logic and the stops now sit 24 Ohm to 39 Ohm from the VSS port, by the effective resistance of the extracted VSS network at each device's source.
+
+The p-tap ring is as wide as the logic band, so beside the second-stage inputs, between the o1 and o2 jumpers and the ground jumpers, about 3 um stay free on each side for trim devices on dp and dn. The extended ground rails of the second stage cross that space in Metal2, so trim devices there must fit between them.
 
 ## Benches
 
@@ -86,41 +92,44 @@ The `comparator_offset` bench finds the input-referred offset of one sample, the
 
 Anything the decks compute beyond ngspice's own measures, the worse of two edges, the count of wrong decisions, the charge differences and the bisection, has short tests in `tests/comparator_bench.test`, run by `make test`. They run the netlisted decks with behavioural stand-ins of the cell from `tests/cases/comparator_bench/` whose delays, charges, offsets and hysteresis are known, each with a case just past each limit, both orders where a worse one is picked, and decks that are broken or never decide, which must print no figure. Two tests hold the benches against a second method on the schematic of the cell itself at tt:
 
-- the offset of mismatch sample 4 by bisection, 6.64 mV, against a slow ramp of the sense input of 0.2 mV per cycle, 6.70 mV, both with ideal sources on the inputs (tolerance 0.3 mV);
-- the 1 mV rise delay that meas prints, 273 ps, against the same edge read off the written waveform (tolerance 1 ps).
+- the offset of mismatch sample 4 by bisection, 8.08 mV, against a slow ramp of the sense input of 0.2 mV per cycle from -12 mV to +12 mV, 8.10 mV, both with ideal sources on the inputs (tolerance 0.3 mV);
+- the 1 mV rise delay that meas prints, 231 ps, against the same edge read off the written waveform (tolerance 1 ps).
+
+The first ramp test runs from -8 mV to +8 mV. It held 6.64 mV against 6.70 mV on the first cell, but the cell's offset at seed 4 now lies past its end, so the ramp never sees the decision flip. It stays in `tests/comparator_bench.test` and is listed in `tests/misses`.
 
 The ramp uses ideal sources. In a first try through the bench's networks, on an earlier sizing, its crossing lay 1.1 mV from the bisection, while with ideal sources the two agree. We put the difference down to the decision-dependent part of the kick, which builds up on vref's 50 ns time constant over the ramp's long run of equal decisions and which the bisection, with one cycle before each trial, never sees.
 
 ## Results
 
-`bash .ci/run` on a clean clone of commit 20cd676, which runs `signoff run signoff/dldo.toml` on the extracted layout with wire resistance. drc, lvs and pex pass for the comparator. The two planted faults that break it, comparator_clock_open and input_pair_halved, are both caught by lvs.
+`bash .ci/run` on a clean clone of commit a956f83, which runs `signoff run signoff/dldo.toml` on the extracted layout with wire resistance. drc, lvs and pex pass for the comparator. The two planted faults that break it, comparator_clock_open and input_pair_halved, are both caught by lvs.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| delay_rise_1mv_ps / delay_fall_1mv_ps | 469 / 452 | 698 / 694 | 347 / 324 | |
-| delay_1mv_ps | 469 | 698 | 347 | at most 600, missed at ss_hot |
-| delay_3mv_ps | 415 | 628 | 304 | |
-| delay_10mv_ps | 370 | 550 | 278 | |
-| delay_30mv_ps | 335 | 493 | 255 | |
-| kickback_mv | 4.44 | 4.07 | 4.58 | at most 5, met |
+| delay_rise_1mv_ps / delay_fall_1mv_ps | 345 / 371 | 522 / 581 | 248 / 258 | |
+| delay_1mv_ps | 371 | 581 | 258 | at most 600, met |
+| delay_3mv_ps | 338 | 521 | 241 | |
+| delay_10mv_ps | 295 | 446 | 217 | |
+| delay_30mv_ps | 261 | 388 | 196 | |
+| kickback_mv | 3.62 | 3.31 | 3.71 | at most 5, met |
 | wrong_decisions | 0 | 0 | 0 | at most 0, met |
-| vref_evaluation_fc / vref_reset_fc | 21.4 / -21.4 | 20.2 / -20.2 | 21.6 / -21.6 | |
-| vref_decision_fc | 0.78 | 0.31 | 1.36 | |
-| sense_evaluation_fc / sense_reset_fc | 21.5 / -21.5 | 20.3 / -20.3 | 21.6 / -21.6 | |
-| sense_decision_fc | 0.72 | 0.26 | 1.30 | |
-| vin_current_ua | 59.2 | 52.5 | 72.0 | |
-| offset_mv, no mismatch | -1.08 | -0.95 | -1.20 | -2 to +2 mV, met |
-| offset sigma (mean), 100 samples | 3.18 (-0.77) | 3.59 (-0.68) | | 5 mV at tt met; 3 mV missed at tt and ss_hot |
+| vref_evaluation_fc / vref_reset_fc | 18.2 / -18.2 | 17.0 / -16.9 | 18.3 / -18.3 | |
+| vref_decision_fc | -0.55 | -0.67 | -0.27 | |
+| sense_evaluation_fc / sense_reset_fc | 18.2 / -18.2 | 17.0 / -17.0 | 18.4 / -18.3 | |
+| sense_decision_fc | -0.59 | -0.70 | -0.31 | |
+| vin_current_ua | 65.0 | 56.3 | 81.4 | |
+| offset_mv, no mismatch | -0.70 | -0.52 | -0.89 | -2 to +2 mV, met |
+| offset sigma (mean), 100 samples | 3.18 (-1.08) | 3.45 (-0.91) | | 5 mV at tt met; 3 mV missed at tt and ss_hot |
 
-The cell measures 1,393 um2 (comparator.area_um2), and its wiring adds 166 fF (comparator.wiring_fF).
+The cell measures 1,705 um2 (comparator.area_um2), and its wiring adds 183 fF (comparator.wiring_fF).
 
-- The charge each input takes at evaluation is given back at reset within 0.1%. The part that follows the decision is 0.3 fC to 1.4 fC, up to about 6% of the total. The plan's StrongARM probe found under 0.02 fC, and we have not traced the difference.
-- The systematic offset is negative at every corner, about -1 mV. It comes mostly from the bench rather than the cell: vref's kick stays on its 5 pF behind 10 kOhm, while sense recovers through 600 Ohm, so at the second evaluation vref sits lower.
-- Eight comparators draw 420 uA to 580 uA from VIN at 100 MHz, against the 60 uA that the quiescent budget allows them. At tt one comparator takes 0.59 pC per cycle, as if 490 fF were charged to VIN each cycle. We have not split it by node.
+- The 1 mV row holds with 19 ps to spare at ss_hot. The falling edge is the slower at every input level, since it passes through the clear inverter.
+- The charge each input takes at evaluation is given back at reset within 0.1%. The part that follows the decision is 0.27 fC to 0.70 fC, up to about 4% of the total. The plan's StrongARM probe found under 0.02 fC, and we have not traced the difference.
+- The systematic offset is negative at every corner, -0.5 mV to -0.9 mV. On the first cell's sizes with ground straps at ss_hot, the same bisection gave -0.36 mV on the schematic and -0.95 mV on the extracted layout, and -0.58 mV with all wiring capacitance removed from the extracted netlist (scratch runs of `signoff sim signoff/dldo.toml comparator_offset --samples 0`, the last with the netlist edited). So the layout adds as much to it as the bench, where vref's kick stays on its 5 pF behind 10 kOhm while sense recovers through 600 Ohm.
+- Eight comparators draw 450 uA to 650 uA from VIN at 100 MHz, against the 60 uA that the quiescent budget allows them (design review B3). We have not split the current by node.
 
 ## Candidates
 
-The go/no-go at ss_hot asked for 600 ps to the held decision, 5 mV of kick and 3 mV of offset sigma over 100 samples, all after RC extraction. No candidate met all three, so the go/no-go fails. The cell, candidate s below, uses a 16/0.3 um pair and is the fastest candidate we found that meets the kick and wrong-decision rows at every corner with margin on its buffers' switching point. A larger pair breaks the kick row at ff_cold, and a shorter one raises the sigma towards 4 mV or more. The cell misses 600 ps by 98 ps at ss_hot, and 3 mV of sigma at tt (3.18 mV) and at ss_hot (3.59 mV). The offset trim of the plan comes with the next comparator.
+The go/no-go at ss_hot asked for 600 ps to the held decision, 5 mV of kick and 3 mV of offset sigma over 100 samples, all after RC extraction. No candidate met all three, so the go/no-go fails, and by the plan's fallback the cell is a candidate that meets the delay and kickback rows after extraction. The first cell, candidate s below, missed 600 ps by 98 ps. A third round added ground straps, replaced the NAND latch by a set and clear latch and moved several sizes, and its candidate Y12 is the cell. Every candidate of that round that meets 600 ps has the same 16/0.2 um pair, and we measured sigma on the cell alone. The offset trim of the plan comes with the next comparator.
 
 Every figure below is at ss_hot unless a corner is named. Delays are rise / fall at 1 mV in ps, kick in mV, sigma and mean of offset over 100 samples in mV.
 
@@ -170,18 +179,62 @@ After RC extraction of the final layout, on the project's benches. Sigma of m an
 | t | r with buffer NMOS 4/0.13 x 2 | 738 / 708 | 4.32 / 4.69 / 4.81 | |
 | u | m with buffer PMOS 6/0.13 x 2 | 726 / 707 | 4.20 / 4.59 / 4.74 | |
 
-m first looked best, with no wrong decision in three runs, but a fourth run of the same design, in CI, decided the first -1 mV cycle wrong at ff_cold. At 1 mV both latch outputs rise together before the latch resolves, and the losing side's buffer output dipped to 0.31 V of 1.32 V at ff_cold. Once both buffer outputs fall, both stops cut the first stage and both latch inputs pull their outputs high, so the decision is left to a race. We measured the lowest level the losing buffer output reaches during evaluation over cycles 1 to 10 of the bench, on the extracted layout:
+On the second layout, m first looked best, with no wrong decision in three runs, but a fourth run of the same design, in CI, decided the first -1 mV cycle wrong at ff_cold. At 1 mV both latch outputs rise together before the latch resolves, and the losing side's buffer output dipped to 0.31 V of 1.32 V at ff_cold. Once both buffer outputs fall, both stops cut the first stage and both latch inputs pull their outputs high, so the decision is left to a race. We measured the lowest level the losing buffer output reaches during evaluation over cycles 1 to 10 of the bench, on the extracted layout:
 
 | candidate | buffer PMOS | ss_hot (V) | tt (V) | ff_cold (V) |
 |---|---|---|---|---|
 | m | 2/0.13 | | | 0.31 |
 | r | 3/0.13 | | | 0.50 |
-| s, the cell | 4/0.13 x 2 | 0.49 | 0.58 | 0.56 |
+| s | 4/0.13 x 2 | 0.49 | 0.58 | 0.56 |
 | u | 6/0.13 x 2 | 0.56 | 0.64 | 0.63 |
 
-The cell takes s, which keeps the losing side above 0.49 V at every corner for 17 ps more than m at ss_hot. u keeps more margin for 28 ps more. The stronger buffer also raised the offset sigma over 100 samples from 3.14 mV to 3.59 mV at ss_hot and from 2.90 mV to 3.18 mV at tt, and we have not traced why.
+The first cell took s, which seemed to keep the losing side above 0.49 V at every corner for 17 ps more than m at ss_hot, and u more margin for 28 ps more. These levels are wrong at ss_hot and ff_cold. The deck that measured them was cut from the bench's deck before its control section, which dropped the corner's `.param vdd` that follows it, so every corner ran at 1.2 V. With the corner's supply, s reaches 0.57 V at ss_hot, 0.58 V at tt and 0.19 V to 0.22 V at ff_cold in two runs, so the first cell kept almost no margin at ff_cold. The stronger buffer also raised the offset sigma over 100 samples from 3.14 mV to 3.59 mV at ss_hot and from 2.90 mV to 3.18 mV at tt, and we have not traced why.
 
-Each row was built in a scratch clone with the sizes edited in the schematic, checked with `signoff run signoff/dldo.toml --only drc,lvs,pex`, and simulated with `signoff sim signoff/dldo.toml comparator --corner CORNER` (sigma: `signoff sim signoff/dldo.toml comparator_offset --samples 100`, with `--schematic` where the table says so). The schematic-level rows come from the sizing study's scripts, which are not part of the project.
+After RC extraction of the layout with ground straps, the third round. We first took the extracted netlist of s at ss_hot that `signoff sim` writes and removed one part of the wiring at a time. Delays are rise / fall at 1 mV in ps.
+
+| change to the extracted netlist of s | delay |
+|---|---|
+| none | 697 / 694 |
+| all wiring capacitance removed | 453 / 477 |
+| the wiring capacitance of o1 and o2 removed (31 fF each) | 574 / 561 |
+| that of ob1 and ob2 removed (9 fF and 10 fF) | 640 / 627 |
+| that of tail, st1 and st2 removed | 649 / 668 |
+| all wiring resistance shorted | 599 / 650 |
+| the resistance of VSS alone shorted | 638 / 678 |
+
+Most of the wiring capacitance of o1 and o2 lies inside the latch rows. Extracted by Magic on its own, the latch PMOS row gives 8.5 fF from each output to tail2, in proportion to the gate width rather than to the number of fingers, so no row shape removes it. The resistance of VSS came from the ring, which was then the only path from the stops and the logic to the core's ground, and the ground straps of the layout section answer it.
+
+The latch timeline showed the second limit. On candidate X9 below, at ss_hot, ob1 crossed half swing 487 ps after the clock in the first -1 mV cycle and ob2 475 ps in the first +1 mV cycle, so the core is nearly symmetric, but the NAND latch took 68 ps from ob1 to a rising decision and 144 ps from ob2 to a falling one. The falling edge passed through both gates, and the losing side's ob1, which dips to 0.84 V, held the second gate's pull-down back. A set and clear latch, tried first by editing the extracted netlist of X9, gave 547 / 560 there, and the layout was then changed to it.
+
+| candidate | changes | delay | kick, largest over the corners | notes |
+|---|---|---|---|---|
+| s with ground straps | | 674 / 671 | | ss_hot only |
+| V2 | tail2 24/0.13 x 3, latch PMOS 24/0.16, Mtail 4.8/0.3 | 598 / 612 | 4.38 | one wrong decision at tt and two at ff_cold |
+| V6 | tail2 24/0.13 x 3, Mtail 6.4/0.3 x 2 | 618 / 650 | 4.92 | |
+| V8 | V6 with pair 16/0.2 x 4 | 593 / 640 | 4.21 | losing buffer output 0.19 V at ff_cold |
+| V12 | V8 with NAND feedback PMOS 0.5/0.13 | 587 / 640 | 4.21 | losing buffer output 0.12 V at ff_cold |
+| X1 | V12 with latch NMOS 4/0.13 x 2, tail2 32/0.13 x 4 | 596 / 636 | 4.27 | losing buffer output 0.79 V at ss_hot, 0.76 V at ff_cold |
+| X3 | X1 with buffer PMOS 2/0.13 | 568 / 632 | 4.11 | losing buffer output 0.75 V or more |
+| X8 | X3 with Mtail 6.4/0.2 x 2 | 566 / 624 | 3.95 | |
+| X9 | X3 with pair 16/0.13 x 4, Mtail 6.4/0.2 x 2 | 555 / 619 | 3.47 | |
+| Y1 | X8 with the set and clear latch, clear inverter 2/0.13 and 1/0.13, clear 4/0.13 | 520 / 644 | 3.80 | ob1 dips to 0.52 V at +1 mV and the set PMOS holds the decision up |
+| Y2 | Y1 with clear inverter 4/0.13 x 2 and 2/0.13, clear 6/0.13 x 2 | 542 / 583 | 3.85 | |
+| Y4 | Y1 with clear inverter 6/0.13 x 2 and 2/0.13, clear 8/0.13 x 2 | 554 / 577 | 3.87 | clear reaches 0.25 V at ff_cold while o1 wins |
+| Y8 | Y4 with buffer NMOS 8/0.13 x 2 | 523 / 566 | 3.73 | clear reaches 0.84 V of 1.32 V at ff_cold while o1 wins |
+| Y10 | Y8 with buffer NMOS 10/0.13 x 2 | 516 / 553 | 3.67 | clear reaches 1.22 V at ff_cold and the held decision dips to 0.26 V |
+| Y12, the cell | Y8 with clear inverter NMOS 3/0.13 | 528 / 576 | 3.71 | clear reaches 0.27 V at ff_cold, losing buffer output 0.53 V or more |
+
+Two parallel searches on the layout without ground straps moved one group of sizes at a time from s, 50 candidates in all with two repeats. The best safe ones reached 660 / 677 (tail2 32/0.13 x 4 with latch NMOS 3/0.13 x 2) and 629 / 669 (Mtail 4.8/0.3, stops 4/0.13 x 4, pair 12/0.3, lighter NAND gates). They found that whatever makes o1 and o2 rise faster together, a larger latch PMOS or tail2 or smaller second-stage inputs, sends both buffers through their switching point at ff_cold and leaves the decision to a race, and that a larger latch NMOS buys that margin back. The third round builds on both findings.
+
+The losing buffer output and the clear node were read with the same kind of deck as above, cut from the bench's deck with the corner's supply kept, over cycles 1 to 10, and the clear node over cycles 1 to 5, where o1 wins. For the cell:
+
+| level | ss_hot (V) | tt (V) | ff_cold (V) |
+|---|---|---|---|
+| losing buffer output, lowest | 0.53 | 0.67 | 0.62 |
+| clear while o1 wins, highest | 0.09 | 0.07 | 0.27 |
+| held decision while high, lowest | 1.03 | 1.13 | 1.24 |
+
+Each candidate was built in a scratch clone with the sizes edited in the schematic, checked with `signoff run signoff/dldo.toml --only drc,lvs,pex`, and simulated with `signoff sim signoff/dldo.toml comparator --corner CORNER` (sigma: `signoff sim signoff/dldo.toml comparator_offset --samples 100`, with `--schematic` where the table says so). The schematic-level rows, the netlist edits and the decks that read the losing buffer output and the clear node come from scratch scripts, which are not part of the project.
 
 ## What extraction costs
 
@@ -194,4 +247,4 @@ Candidate m took 506 ps at 1 mV at ss_hot on the schematic and 681 ps on the ext
 | ob1 | 368 | 579 |
 | decision | 430 | 667 |
 
-The largest wiring loads are o1 and o2 (29 fF each, mostly to the common rails of the latch rows), tail2 (28 fF), tail (24 fF) and dp and dn (14 fF each), from the run on k3 with fewer fingers. Each matched row keeps every output rail between two rails of its common net over the whole row, which balances the pair but loads every fast node, and the long jumpers between the core and the logic add to o1, o2, ob1 and ob2. On candidate f the wiring from the tail and ground labels to their devices runs through 100 Ohm to 130 Ohm, which degenerates the first stage. Lighter rows for the latch and the second stage, or a core that needs fewer matched rows, are the levers left.
+The largest wiring loads are o1 and o2 (29 fF each, mostly to the common rails of the latch rows), tail2 (28 fF), tail (24 fF) and dp and dn (14 fF each), from the run on k3 with fewer fingers. Each matched row keeps every output rail between two rails of its common net over the whole row, which balances the pair but loads every fast node, and the long jumpers between the core and the logic add to o1, o2, ob1 and ob2. On candidate f the wiring from the tail and ground labels to their devices runs through 100 Ohm to 130 Ohm, which degenerates the first stage. On the cell, the schematic gives 369 / 405 ps at ss_hot (`signoff sim signoff/dldo.toml comparator --schematic --corner ss_hot` in a scratch clone of the cell's design), against the extracted figures of the results above. In the extracted cell, o1 and o2 carry 32.6 fF and 33.1 fF of wiring, ob1 9.2 fF and ob2 11.7 fF, since ob2 also drives the clear inverter, and tail2 32.8 fF.
