@@ -649,12 +649,12 @@ foreach row [list $tail2a_row $tail2b_row] x [list [expr {$tail2a_x1 - 500}] [ex
 join_at clockb $x_clockb [rail_y $tail2b_row clockb] [dict get $bar_y clockb]
 
 # ground straps
-# Through the ring alone, the stops and the logic sit about 90 Ohm from the
-# second stage's ground, which degenerates the first stage and slows the
-# buffers. A jumper inside each side of the ring joins them to the ground
-# rails of the second stage and the latch NMOS, which are extended to it.
-lassign $core_n_box n_x0 - n_x1
-set x_ground_left [expr {$n_x0 + 150}]
+# Through the ring alone, the stops and the logic would sit about 90 Ohm
+# from the second stage's ground, which degenerates the first stage and
+# slows the buffers. A jumper inside each side of the ring joins them to
+# the ground rails of the second stage and the latch NMOS, which are
+# extended to it.
+set x_ground_left [expr {[lindex $core_n_box 0] + 150}]
 set x_ground_right [expr {[lindex [wiring::box $stop2_row] 2] + 150 + [shiprim::rule_nm M3_b]}]
 set ground_ys {}
 foreach row [list $second_row $latch_n_row] {

@@ -58,3 +58,18 @@ The earlier runs of this work:
 - 20cd676, the same design with the first rule for an unresolved offset decision, ended `SIGNOFF OPEN` in 808 s. Its figures are the ones in the comparator note.
 - dd53fd0, the same design again, ended `SIGNOFF OPEN`, but the 3 mV offset budget row went unmeasured. One sample's search had left a decision unresolved inside its range, which the first rule counted as a failed run.
 - fae17d5, the design before the buffers' PMOS grew to 4 um, ended `SIGNOFF FAIL`. comparator_wrong_decisions counted one wrong decision at ff_cold, where three earlier runs of that design had counted none (design review B4).
+
+## CI with the set and clear latch
+
+`bash .ci/run` on a clean clone of commit db9d306, run as above, on the comparator with ground straps, the set and clear latch and the sizes of the comparator note. It ended with `SIGNOFF OPEN` and `185 passed, 1 failed`, the failure being the listed miss comparator-bench-offset-against-ramp.
+
+| stage | wall time (s) |
+|---|---|
+| tools and build | 1 |
+| tests (`make test`) | 81 |
+| signoff | 1045 |
+| whole run | 1127 |
+
+Inside signoff the spec check took 1032 s. The tests took 43 s more than before, most of it the wider ramp of comparator-bench-offset-against-wide-ramp.
+
+The same design on commit a956f83 ended `SIGNOFF OPEN` after 1032 s, but its tests failed, since the first ramp test was not yet listed. Its figures are the ones in the comparator note. db9d306 gave 576 ps at 1 mV at ss_hot where a956f83 gave 581 ps, so repeated extractions of one layout differ by a few ps.
