@@ -370,16 +370,25 @@ proc bench::stiff {text} {
     return $text
 }
 
-test comparator-bench-offset-against-ramp {bisection and a slow ramp find one offset} -body {
-    set result [bench::run comparator_offset [list cell $offset_seed] {} bench::stiff]
+# Offset of seed 4 by bisection and by the ramp that EDIT writes, as
+# {size agreement}, or the reason the ramp gave none.
+proc bench::offset_against_ramp {edit} {
+    set result [bench::run comparator_offset [list cell $::offset_seed] {} bench::stiff]
     set bisection [format %.4f [dict get $result figures offset_mv]]
-    set result [bench::run comparator_offset [list cell $offset_seed] {} bench::ramp]
-    set log [bench::read_text [file join [dict get $result folder] run.log]]
-    if {![regexp {ramp_offset_mv = (\S+)} $log -> ramp]} {
+    set result [bench::run comparator_offset [list cell $::offset_seed] {} $edit]
+    set folder [dict get $result folder]
+    if {![regexp {ramp_offset_mv = (\S+)} [bench::read_text [file join $folder run.log]] -> ramp]} {
         return "the ramp printed no offset: [lindex [dict get $result errors] 0]"
+    }
+    if {$edit eq "bench::wide_ramp" && ![regexp {first=-12m step=0.2m cycles=120} [bench::read_text [file join $folder run.sp]]]} {
+        return "the ramp was not widened"
     }
     list [expr {abs($bisection) > 2 ? "large enough" : "offset $bisection mV is too small to tell"}] \
         [bench::within $bisection $ramp 0.3]
+}
+
+test comparator-bench-offset-against-ramp {bisection and a slow ramp find one offset} -body {
+    bench::offset_against_ramp bench::ramp
 } -result {{large enough} ok}
 
 # The same comparison over a ramp from -12 mV to +12 mV, which covers
@@ -389,18 +398,7 @@ proc bench::wide_ramp {text} {
 }
 
 test comparator-bench-offset-against-wide-ramp {bisection and a wider slow ramp find one offset} -body {
-    set result [bench::run comparator_offset [list cell $offset_seed] {} bench::stiff]
-    set bisection [format %.4f [dict get $result figures offset_mv]]
-    set result [bench::run comparator_offset [list cell $offset_seed] {} bench::wide_ramp]
-    set log [bench::read_text [file join [dict get $result folder] run.log]]
-    if {![regexp {ramp_offset_mv = (\S+)} $log -> ramp]} {
-        return "the ramp printed no offset: [lindex [dict get $result errors] 0]"
-    }
-    if {![regexp {first=-12m step=0.2m cycles=120} [bench::read_text [file join [dict get $result folder] run.sp]]]} {
-        return "the ramp was not widened"
-    }
-    list [expr {abs($bisection) > 2 ? "large enough" : "offset $bisection mV is too small to tell"}] \
-        [bench::within $bisection $ramp 0.3]
+    bench::offset_against_ramp bench::wide_ramp
 } -result {{large enough} ok}
 
 # Linear interpolation of the first rising crossing of LEVEL after T0.
