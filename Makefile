@@ -16,7 +16,7 @@ CELLS := test_via_stack test_mos test_common_centroid_pair test_common_centroid_
          comparator
 PRIMITIVES := $(wildcard magic/*.tcl magic/primitives/*.tcl magic/cells/*.tcl)
 
-.PHONY: all layouts netlists benches test signoff clean
+.PHONY: all layouts netlists benches test signoff clean sizing sizing-sweeps loop-study
 
 all: layouts netlists benches signoff
 
@@ -73,6 +73,19 @@ $(EXTRACTED) &: $(BALANCED:%=$(BUILD)/gds/%.gds) $(NETLISTS)
 # TESTS
 test: $(EXTRACTED) $(BUILD)/netlist/comparator.spice benches | $(HOME)/.xschem
 	$(MAGIC) tests/all.tcl
+
+# STUDIES
+# The loop study takes about an hour on 8 cores, so neither it nor the
+# sweeps behind the sizing sheet run in CI. Their outputs are committed.
+LOOP_JOBS ?= 7
+loop-study:
+	tclsh study/loop/sweep.tcl -jobs $(LOOP_JOBS)
+
+sizing-sweeps:
+	tclsh sizing/sweep.tcl
+
+sizing:
+	tclsh sizing/dldo.tcl
 
 # SIGNOFF
 signoff: layouts netlists benches

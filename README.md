@@ -11,6 +11,8 @@ The primitives library is in place and signed off cell by cell, and so is the co
 | `make` | builds every layout, netlist and bench from source, then runs `signoff run signoff/dldo.toml` |
 | `make test` | runs the project's own tests and ends with a line `N passed, N failed` |
 
+`make sizing` prints the sizing sheet. `make loop-study` reruns the loop study and rewrites `study/loop/results.txt`. It takes about 50 minutes on 8 cores and is not part of CI.
+
 `make` needs nothing but the tools below and `PDK_ROOT` (default `/opt/pdk`). Every step runs with `HOME` set to `build/home`, so no user file is read.
 
 ## Tools
@@ -36,8 +38,10 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 | `netlist/` | writes each primitive test cell's schematic netlist from its parameters |
 | `xschem/` | the comparator's schematic and symbol, and its testbenches in `xschem/tb/` |
 | `check/` | the project's own checks, such as the balance of matched nets after extraction |
+| `sizing/` | the sizing sheet `dldo.tcl` with its inputs, and the DC sweeps of the kit's PMOS that it fits, written by `sweep.tcl` |
+| `study/` | the loop study in `study/loop/` (a behavioural model of the regulator and its sweep) and the decks behind the design review's second reading in `study/review/` |
 | `signoff/` | the configuration `dldo.toml`, the locked limits and the pending list |
 | `tests/` | tcltest suite, its list of known misses, and the planted faults |
-| `doc/` | the primitives, the comparator, the design review table and run records |
+| `doc/` | the primitives, the comparator, the loop study, the design review table and run records |
 
 Built files go to `build/` and are never committed.
