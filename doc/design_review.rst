@@ -19,12 +19,12 @@ First review
      - With 1.3 ns from sampling to the segment change, three loop models gave 33 mV to 42 mV of ripple at 5 mA even with 2 ns to 4 ns of lead.
      - high
      - A loop delay budget of 0.5 ns from the P[k] edge to half the segment current change, a comparator row of 0.6 ns at 1 mV, and the lead taken from the segment count.
-     - The loop study's delay sweep from 0 to 1.5 ns (open:study:loop), the slice bench row slice_delay_5mv (open:cell:slice) and the extracted ripple bench at ss_hot (open:cell:dldo). None is built yet.
+     - The loop study's delay sweep (doc/loop_study.md, runs ``loop_delay_*``): with bounded segments and the count lead, and no offsets, the ripple stays at 16.6 mV or less up to 1.0 ns of loop delay at 5 mA and 10 mA at every corner, and reaches 17.6 mV to 23.6 mV at 1.5 ns. The 0.5 ns budget stands, split as 0.4 ns for the comparator to its held decision at 5 mV and 0.1 ns for the driver and the segment. The slice bench row slice_delay_5mv (open:cell:slice) and the extracted ripple bench (open:cell:dldo) are not built yet.
    * - DR2
      - VGON decoupled to VSS lets a 10 ns VIN step move every segment's gate-source voltage, so VOUT leaves the 100 mV window within about 30 ns.
      - high
      - VGON decoupling between VIN and VGON, an OTA output range of 0.15 V to 0.70 V, recovery within 100 ns, and the OTA's current in the quiescent budget.
-     - The segbias bench with VIN steps at three corners (open:cell:segbias) and the line step bench probing VGON and one segment current (dldo:spec:line_step_deviation). Not built yet.
+     - The loop study's line step at 5 mA with VGON decoupled to VIN and the OTA limited to 65 uA (runs ``line_step_*``): VOUT moves by at most 8.3 mV and never leaves the 25 mV band, and VGON is still 33 mV to 102 mV from its new target 20 ns after a step. The segbias bench with VIN steps (open:cell:segbias) and the line step bench of the top level (dldo:spec:line_step_deviation) are not built yet.
    * - DR3
      - An eight-flop ring with one inverted bit can lock at all zeros after an uneven reset release, and no comparator fires again.
      - high
@@ -34,7 +34,7 @@ First review
      - No budget held the mean output, and a passive lead multiplies each comparator offset by (R1 + R2)/R2. One sample of 40 reached +31 mV at 0.5 mA.
      - high
      - A DC budget of 30 mV at 3 sigma at VOUT, a lead with unity DC gain, the row mean_output_0p5ma and the 40-sample release run at 0.5, 5 and 10 mA.
-     - The loop study's Monte Carlo (open:study:loop), the rows mean_output_0p5ma and mean_output_mc, and the dldo_mc rows (open:run:mc40). Not built yet.
+     - The loop study's 40 offset sets (runs ``offsets_*``, ``own_*``): at 0.5 mA the mean reaches 908.4 mV over the sets with 3.45 mV of sigma and +14.3 mV from 900 mV at 3 sigma, and +19.3 mV with 5 mV of sigma, since VOUT follows the highest threshold. At 10 mA the worst at 3 sigma is -8.9 mV. The lead from the segment count has unity DC gain, so no offset is multiplied. The rows mean_output_0p5ma and mean_output_mc and the dldo_mc rows (open:run:mc40) wait for the top level.
    * - DR5
      - A 300 uA quiescent budget did not add up once eight flops at 800 MHz and the CLK pin were counted.
      - medium
@@ -44,7 +44,7 @@ First review
      - The limit cycle drifts over hundreds of nanoseconds, so a 150 ns window read 27.8 mV where 2.2 us read 32.7 mV.
      - medium
      - A ripple window of at least two periods of the slowest limit cycle, the largest peak to peak over the settled window, and each short bench held against a 2 us run at every corner.
-     - The loop study sets the window (open:study:loop); the short against long comparison comes with the ripple bench (open:cell:dldo). Not built yet.
+     - The loop study's 2 us runs at every corner and load (``corners_*_budget``): the slowest limit cycle has a period of up to 100 ns, but the cycle drifts, and a 300 ns window reads as little as 76% of the 2 us ripple. Only a 1.5 us window reads within 10% everywhere, so that is the shortest window a CI ripple bench may use. The 2 us runs meet every limit themselves. The short against long comparison on the extracted top level comes with the ripple bench (open:cell:dldo).
    * - DR7
      - CI time assumed an extraction slowdown near 1.25 without measuring it.
      - high if the slowdown exceeds 1.4
@@ -54,7 +54,7 @@ First review
      - The sizing sheet's acceptance, ngspice within 2x of I_seg T/(N C), cannot pass: the formula gives 1.9 mV where the loop models give 15 mV to 42 mV.
      - medium
      - Keep the formula and its test at three corners as a listed miss with the measured ratio, with the loop model's figure beside it.
-     - The sizing sheet's test (open:study:sizing_sheet). Not built yet.
+     - The sizing sheet (sizing/dldo.tcl) and its tests. The segment currents agree with ngspice within 4%. The ripple formula gives 2.06 mV where the loop model gives 13.2 mV, 13.7 mV and 12.8 mV at tt, ss_hot and ff_cold (ratios 6.4, 6.6 and 6.2) at 5 mA, so the three ripple cases fail the factor of 2 and are listed in tests/misses with their ratios.
    * - DR9
      - A 1.2% wider pass finger cannot be drawn on the 5 nm grid, and an off-grid size could be rounded down silently.
      - medium
@@ -64,7 +64,7 @@ First review
      - With RST_N low and a current-source load, VOUT has no DC path that lets it sit at 0 V, so the start-up operating point is wrong.
      - low
      - VOUT held at 0 V by an initial condition, the load started at the release, and the operating point solved with RST_N low.
-     - The start-up bench (dldo:spec:startup_settle). Not built yet.
+     - The loop study's start-up runs (``startup_*``) hold VOUT at 0 V by an initial condition, solve the operating point with every comparator held, and start the 5 mA load at the release: 19.3 mV to 33.7 mV of overshoot, the most with the replica at +3 sigma, and 60 ns to 105 ns to settle. The top-level start-up bench (dldo:spec:startup_settle) is not built yet.
    * - DR11
      - The shared VIN and VOUT rails carry 10 mA to 12 mA, not one segment's 2 mA, and 2 Ohm on them cuts an ss segment to about 1.33 mA.
      - low
@@ -113,6 +113,56 @@ A second reading of the plan raised four cases without simulation. We ran the sh
      - Keep a short bench only where its 2 us run at every corner meets each limit itself as well as agreeing within 10%, and repeat the long runs on the extracted layout before each release.
      - open:cell:dldo. Not built yet.
 
+Sense node, bias and loop
+-------------------------
+
+A later reading of the plan, with a behavioural loop model, raised the cases below. The loop study (doc/loop_study.md) runs each with the model that its table describes, at tt, ss_hot and ff_cold, and names its runs. DR22 sits with the comparator review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - DR13
+     - At ss_hot a one-finger replica at 82 uA needs VGON of 0.121 V, below an OTA that stops at 0.15 V, and eight segments reach 11.5 mA only with nothing left for mismatch.
+     - medium
+     - An OTA output from 0.09 V to 0.70 V, the replica's mismatch run at every corner, and rail drop and VGON lift counted in the 11.5 mA.
+     - The loop study runs every corner and load with the replica at -3 and +3 sigma of its current (3.7%), with 0.5 Ohm on each rail. At -3 sigma the segments still carry 10 mA at every corner (mean 895.7 mV to 896.0 mV at 10 mA). With the replica at +3 sigma, VGON averages 72.5 mV at ss_hot and 0.5 mA, so the OTA must reach 0.07 V, below the 0.09 V of the fix. The OTA's range and the segment current over real replica mismatch come with the segbias cell (open:cell:segbias).
+   * - DR14
+     - VIN-referenced decoupling carries VGON by the full line step while the target moves 1.3 to 1.5 times as far, and a weak OTA leaves the segments off target for 59 ns to 160 ns.
+     - medium
+     - A class AB OTA of about 65 uA peak in both directions.
+     - In the line step runs the target moves by 304 mV to 361 mV for the 240 mV step. With 65 uA on 35 pF, VGON is still 33 mV to 102 mV from it 20 ns after the step, and VOUT moves by at most 8.3 mV. The OTA itself comes with the segbias cell.
+   * - DR19
+     - C_VS returned to VSS makes VS a low-pass of VOUT, and the ripple at 5 mA is 58 mV to 71 mV.
+     - high
+     - Return C_VS to VOUT.
+     - Returned to VSS, the model gives 36.1 mV to 46.3 mV at 5 mA, against 13.1 mV to 14.4 mV returned to VOUT (runs ``return_*`` and ``corners_*_5ma_budget``). C_VS is returned to VOUT.
+   * - DR20
+     - A kick on VS is still two thirds there at the next slot, and nothing sized C_VS for it.
+     - medium
+     - Size C_VS so that the residue at the next slot stays under 1 mV, and inject the comparator's charges in the loop study.
+     - The residue of a run of equal decisions is 0.18 mV or less (DR22). C_VS of 2 pF lowers the mean by about 3 mV, 5 pF and 10 pF leave it within 1.3 mV of each other, so C_VS is 5 pF.
+   * - DR21
+     - With 12 offset sets of 5 mV sigma the worst reached 30.0 mV to 33.0 mV of ripple.
+     - high
+     - Budget the comparator offset at 3 mV sigma, and find the largest sigma whose worst of 40 sets stays at 24 mV or less at 5 mA and 10 mA.
+     - With the plan's 5 mV of lead, the worst of 40 sets stays within 24 mV at 5 mA and 10 mA up to 2 mV of sigma, and 3 mV gives 27.6 mV at 10 mA. The study raises the lead to 7.5 mV, with which 3.45 mV of sigma, the first comparator's, keeps the worst set at 20.0 mV and 5 mV reaches 24.9 mV (runs ``offsets_*``, ``sigma_*``, ``own_*``, ``stronger_*``). The 3 mV budget of the comparator after drift lies inside this.
+   * - DR23
+     - Cc of 20 fF to 65 fF on the held decision node adds 94 ps to 209 ps at ss, on one edge only.
+     - medium
+     - Each Cc driven by its own small inverter, off the path from comparator to driver.
+     - In the loop model each Cc is driven from the held decision through 2 kOhm, off the driver's path. The study sets Cc at 32.9 fF. The slice bench with the extracted Cc (slice_delay_5mv, open:cell:slice) is not built yet.
+   * - DR24
+     - Cc times VIN per on and off cycle adds current that the quiescent budget left out.
+     - low
+     - A budget line of 25 uA for the sense coupling.
+     - With Cc of 32.9 fF, one on and off cycle takes 39 fC at 1.2 V, so 16 uA at the budget's 400 M cycles per second, inside the 25 uA line. The efficiency bench split by sub-block (dldo:spec:efficiency_10ma) is not built yet.
+
 Findings on the built cells
 ---------------------------
 
@@ -149,7 +199,7 @@ A reading of the comparator plan and two probes of StrongARM and double-tail com
      - At 0.5 mA nearly every decision is the same, so the kick residues on VS add up to about 2.9 times one slot's, and nothing measured the kick charge.
      - high
      - The comparator bench prints the charge each input takes at evaluation and at reset and its decision-dependent part. Summing the residues over a run of equal decisions belongs to the loop study.
-     - Evaluation takes 17.0 fC to 18.3 fC, reset gives it back within 0.1%, and the part that follows the decision is 0.27 fC to 0.70 fC. The loop study injects these charges (open:study:loop).
+     - Evaluation takes 17.0 fC to 18.3 fC, reset gives it back within 0.1%, and the part that follows the decision is 0.27 fC to 0.70 fC. The loop study injects these charges into the sense node and VREF. Over a run of equal decisions the residue at each slot edge is -0.16 mV to -0.18 mV for either decision, since each comparator gives its charge back on the edge where the next takes its own, and the mean at 0.5 mA moves by 0.2 mV or less with the kick (runs ``kick_*``). One comparator's kick alone at the next edge matches a hand calculation within 2% (tests/loop.test).
    * - DR25
      - A StrongARM on this kit cannot hold 3 mV of offset sigma with its delay and kickback rows, since its pair gives little gain before the latch fires.
      - high

@@ -358,9 +358,11 @@ proc loop_tests::single_kick_by_hand {q capacitance tau} {
 }
 
 test loop-kick-by-hand {one comparator's kick at the next slot edge against the hand value} -body {
-    lassign [loop::sense_network 5e-3 3e-9 5e-12] coupling resistance
+    set defaults $loop::defaults
+    set sense [dict get $defaults sense_capacitance]
+    lassign [loop::sense_network [dict get $defaults lead] [dict get $defaults tau] $sense] coupling resistance
     # The sense node carries C_VS, eight Cc and eight 1 fF kick capacitors.
-    set capacitance [expr {5e-12 + 8 * $coupling + 8e-15}]
+    set capacitance [expr {$sense + 8 * $coupling + 8e-15}]
     set q [dict get $loop::comparator tt sense_charge]
     set by_hand [expr {1e3 * [loop_tests::single_kick_by_hand $q $capacitance [expr {$resistance * $capacitance}]]}]
     set measured [dict get [loop_tests::figures kick_single] residue_mv]

@@ -23,8 +23,7 @@ namespace eval loop {
         step_max 20e-12
         delay_on {}
         delay_off {}
-        extra_delay 0
-        lead 5e-3
+        lead 7.5e-3
         tau 3e-9
         sense_capacitance 5e-12
         sense_return vout
@@ -41,7 +40,6 @@ namespace eval loop {
         driver_resistance 600
         rail_resistance 0.5
         load_capacitance 1e-9
-        vin {}
     }
 }
 
@@ -126,11 +124,9 @@ proc loop::deck {overrides} {
         set delay_off [dict get $figures delay_off]
     }
     # XSPICE takes a zero delay as its default of 1 ns, and so do its bridges.
-    set delay_on [expr {max(1e-12, $delay_on + $extra_delay)}]
-    set delay_off [expr {max(1e-12, $delay_off + $extra_delay)}]
-    if {$vin eq ""} {
-        set vin [dict get $c vdd]
-    }
+    set delay_on [expr {max(1e-12, $delay_on)}]
+    set delay_off [expr {max(1e-12, $delay_off)}]
+    set vin [dict get $c vdd]
     if {[llength $offsets] != $slots} {
         error "offsets need $slots values"
     }

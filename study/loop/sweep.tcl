@@ -102,7 +102,7 @@ proc loop::group_lead {} {
     set variants {
         lead0    {lead 0}
         lead2p5  {lead 2.5e-3}
-        lead7p5  {lead 7.5e-3}
+        lead5    {lead 5e-3}
         lead10   {lead 10e-3}
         tau1p5   {tau 1.5e-9}
         tau2p4   {tau 2.4e-9}
@@ -180,24 +180,59 @@ proc loop::group_kick {} {
 proc loop::group_step {} {
     set runs {}
     foreach corner {tt ff_cold} {
-        lappend runs [dict create name step_${corner}_5ma_5ps mode steady corner $corner load 5e-3 step_max 5e-12 {*}[budget_delays $corner]]
+        foreach step {20e-12 5e-12} {
+            lappend runs [dict create name step_${corner}_5ma_[format %.0f [expr {$step * 1e12}]]ps mode steady corner $corner load 5e-3 step_max $step {*}[budget_delays $corner]]
+        }
     }
     return $runs
 }
 
-proc loop::group_offsets {} {
+# Forty offset sets for each corner, sigma and load, named
+# PREFIX_CORNER_LOAD_SIGMAmv[_TAG]_SEED, with SETTINGS added to each run.
+proc loop::offset_runs {prefix corners sigmas loads {tag {}} {settings {}}} {
     set runs {}
-    foreach corner {tt ff_cold} {
-        foreach sigma {3e-3 3.45e-3 5e-3} {
-            foreach load {0.5e-3 5e-3 10e-3} {
+    foreach corner $corners {
+        foreach sigma $sigmas {
+            foreach load $loads {
                 for {set seed 1} {$seed <= 40} {incr seed} {
-                    set tag [format %.2f [expr {$sigma * 1e3}]]
-                    lappend runs [dict create name offsets_${corner}_[load_tag $load]_${tag}mv_[format %02d $seed] mode steady corner $corner load $load seed $seed sigma $sigma offsets [offset_set $seed $sigma] {*}[budget_delays $corner]]
+                    set name ${prefix}_${corner}_[load_tag $load]_[format %.2f [expr {$sigma * 1e3}]]mv
+                    if {$tag ne ""} {
+                        append name _$tag
+                    }
+                    append name _[format %02d $seed]
+                    lappend runs [dict create name $name mode steady corner $corner load $load seed $seed sigma $sigma offsets [offset_set $seed $sigma] {*}[budget_delays $corner] {*}$settings]
                 }
             }
         }
     }
     return $runs
+}
+
+# The offsets, sigma and variant groups run at the plan's lead of 5 mV,
+# the stronger group at the 7.5 mV that the study chose.
+proc loop::group_offsets {} {
+    offset_runs offsets {tt ff_cold} {3e-3 3.45e-3 5e-3} {0.5e-3 5e-3 10e-3} {} {lead 5e-3}
+}
+
+proc loop::group_sigma {} {
+    offset_runs sigma {tt ff_cold} {1.5e-3 2e-3} {5e-3 10e-3} {} {lead 5e-3}
+}
+
+proc loop::group_variant {} {
+    concat \
+        [offset_runs variant tt 3e-3 {5e-3 10e-3} lead7p5 {lead 7.5e-3}] \
+        [offset_runs variant tt 3e-3 {5e-3 10e-3} tau6 {lead 5e-3 tau 6e-9}]
+}
+
+proc loop::group_stronger {} {
+    concat \
+        [offset_runs stronger ff_cold 3e-3 {5e-3 10e-3} lead7p5 {lead 7.5e-3}] \
+        [offset_runs stronger {tt ff_cold} 5e-3 {5e-3 10e-3} lead7p5 {lead 7.5e-3}] \
+        [offset_runs stronger tt 3e-3 0.5e-3 lead7p5 {lead 7.5e-3}]
+}
+
+proc loop::group_own {} {
+    offset_runs own {tt ff_cold} 3.45e-3 {5e-3 10e-3} lead7p5 {lead 7.5e-3}
 }
 
 proc loop::load_tag {load} {
@@ -241,7 +276,7 @@ proc loop::write_results {} {
     puts $channel "# Written by study/loop/sweep.tcl: run, figure = value."
     foreach run [lsort [dict keys $stored]] {
         dict for {name value} [dict get $stored $run] {
-            puts $channel "$run $name = $value"
+            puts $channel "$run $name = [format %.6g $value]"
         }
     }
     close $channel
@@ -323,7 +358,7 @@ proc loop::run_group {group jobs} {
 }
 
 # COMMAND
-set groups {delay corners replica loop_delay lead return load_step line_step startup kick step offsets}
+set groups {delay corners replica loop_delay lead return load_step line_step startup kick step offsets sigma variant stronger own}
 set jobs 6
 set only {}
 foreach {option value} $argv {
