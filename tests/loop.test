@@ -12,6 +12,7 @@ namespace eval loop_tests {
 }
 source [file join $loop_tests::root study loop deck.tcl]
 source [file join $loop_tests::root study loop measure.tcl]
+source [file join $loop_tests::root study loop run.tcl]
 source [file join $loop_tests::root sizing dldo.tcl]
 file mkdir $loop_tests::work
 
@@ -327,6 +328,87 @@ test loop-sense-network-just-past {a lead of 150 mV per segment leaves nothing f
     # Cc = 0.1499 * 5e-12 / (1.2 - 1.1992) = 0.9369 nF
     list [loop_tests::refusal loop::sense_network 0.15 3e-9 5e-12] [loop_tests::near [lindex [loop::sense_network 0.1499 3e-9 5e-12] 0] 0.936875e-9 1e-15]
 } -result {{a lead of 0.15 V per segment cannot be reached} ok}
+
+# FIGURES OF A RUN
+# A synthetic waveform.txt in its own folder, read by the figures of one
+# mode as a run would be.
+
+proc loop_tests::figures_of {name settings columns stop} {
+    set folder [file join $loop_tests::work $name]
+    file delete -force $folder
+    file mkdir $folder
+    set w [loop_tests::waveform $stop 0.5e-9 $columns]
+    set channel [open [file join $folder waveform.txt] w]
+    puts $channel " time [join [lrange [dict keys $w] 1 end]]"
+    set keys [lrange [dict keys $w] 1 end]
+    for {set i 0} {$i < [llength [dict get $w time]]} {incr i} {
+        set line [lindex [dict get $w time] $i]
+        foreach key $keys {
+            append line " [lindex [dict get $w $key] $i]"
+        }
+        puts $channel $line
+    }
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {loop::figures $settings} result]
+    cd $here
+    if {$failed} {
+        return "error: $result"
+    }
+    return $result
+}
+
+proc loop_tests::step_run {droop overshoot} {
+    # A dip of DROOP at 600 ns after the step at 500 ns, and a bump of
+    # OVERSHOOT at 1600 ns after the release at 1500 ns, each 2 ns wide,
+    # with the 10 mA level 3 mV below the 1 mA one.
+    set figures [loop_tests::figures_of step_$droop [list mode load_step settle 500e-9 window 1e-6] [list \
+        v(vout) "0.903 - 0.003 * (\$t > 500e-9 && \$t < 1500e-9) - $droop * (abs(\$t - 600e-9) < 1e-9) + $overshoot * (abs(\$t - 1600e-9) < 1e-9)" \
+        v(vgon) {0.4 + 0.002 * (abs($t - 550e-9) < 1e-9)}] 2500e-9]
+    lmap name {mean_1ma_mv mean_10ma_mv droop_mv overshoot_mv settle_ns settle_release_ns vgon_lift_mv} {
+        format %.1f [dict get $figures $name]
+    }
+}
+
+test loop-figures-load-step-droop-larger {a 30 mV droop and a 20 mV overshoot land on their own events} -body {
+    # Droop and overshoot are read from the mean before each event, so the
+    # dip 30 mV under 900 mV reads 33 mV from 903 mV, and the bump 20 mV
+    # over 903 mV reads 23 mV from 900 mV.
+    loop_tests::step_run 0.030 0.020
+} -result {903.0 900.0 33.0 23.0 100.5 0.0 2.0}
+
+test loop-figures-load-step-overshoot-larger {a 20 mV droop and a 30 mV overshoot} -body {
+    loop_tests::step_run 0.020 0.030
+} -result {903.0 900.0 23.0 33.0 0.0 100.5 2.0}
+
+proc loop_tests::line_run {up down} {
+    set figures [loop_tests::figures_of line_$up [list mode line_step settle 500e-9 window 1e-6] [list \
+        v(vout) "0.9 + $up * (abs(\$t - 600e-9) < 1e-9) - $down * (abs(\$t - 1600e-9) < 1e-9)" \
+        v(vgon) {$t < 500e-9 ? 0.2 : ($t < 1500e-9 ? 0.5 : 0.2)}] 2500e-9]
+    lmap name {deviation_up_mv deviation_down_mv deviation_mv vgon_low_mv vgon_high_mv} {
+        format %.1f [dict get $figures $name]
+    }
+}
+
+test loop-figures-line-step-up-larger {12 mV on the step up and 8 mV on the step down} -body {
+    loop_tests::line_run 0.012 0.008
+} -result {12.0 8.0 12.0 200.0 500.0}
+
+test loop-figures-line-step-down-larger {8 mV on the step up and 12 mV on the step down} -body {
+    loop_tests::line_run 0.008 0.012
+} -result {8.0 12.0 12.0 200.0 500.0}
+
+test loop-figures-unknown-mode {a mode with no figures} -body {
+    loop_tests::figures_of unknown_mode {mode steady_state} {v(vout) {0.9}} 100e-9
+} -result {error: no figures for mode steady_state}
+
+test loop-figures-unsettled-step {a step run that ends 30 mV from its mean} -body {
+    loop_tests::figures_of unsettled [list mode load_step settle 500e-9 window 1e-6] {
+        v(vout) {0.9 - 0.03 * ($t > 2490e-9)}
+        v(vgon) {0.4}
+    } 2500e-9
+} -match glob -result {error: not settled within 25.0 mV of 0.89?? V by 2500.0 ns}
 
 # AGAINST A SECOND SIMULATION AND BY HAND
 

@@ -1,5 +1,8 @@
 namespace eval loop {
     variable band 25e-3
+    # The steady state before an event and at the end of a run is read
+    # over this span.
+    variable span 300e-9
 }
 
 # WAVEFORM

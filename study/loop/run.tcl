@@ -2,9 +2,18 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here deck.tcl]
 source [file join $here measure.tcl]
 
-# One run in its own folder: write the deck, simulate, measure, and write
-# the figures as "name = value" lines to figures.txt. Any failure leaves
-# no figures file and exits 1.
+# Two events of a step run, the first after SETTLE and the second a WINDOW
+# later, each judged against the steady state over the span before it and
+# before the end of its window.
+proc loop::event_pair {waveform settle window first second} {
+    variable span
+    set up $settle
+    set down [expr {$settle + $window}]
+    set stop [expr {$down + $window}]
+    list [step_figures $waveform $up $down $span $first] [step_figures $waveform $down $stop $span $second]
+}
+
+# The figures of one run, from waveform.txt in the current folder.
 proc loop::figures {settings} {
     set s [settings $settings]
     set mode [dict get $s mode]
@@ -25,16 +34,11 @@ proc loop::figures {settings} {
             }
         }
         load_step {
-            set up $settle
-            set down [expr {$settle + $window}]
-            set stop [expr {$down + $window}]
-            set span 300e-9
-            set step [step_figures $waveform $up $down $span below]
-            set release [step_figures $waveform $down $stop $span above]
+            lassign [event_pair $waveform $settle $window below above] step release
             set times [column $waveform time]
             set vgon [column $waveform v(vgon)]
-            lassign [statistics $times $vgon [expr {$up - $span}] $up] - - vgon_before
-            lassign [statistics $times $vgon $up [expr {$up + 100e-9}]] - vgon_highest
+            lassign [statistics $times $vgon [expr {$settle - $loop::span}] $settle] - - vgon_before
+            lassign [statistics $times $vgon $settle [expr {$settle + 100e-9}]] - vgon_highest
             set figures [dict create \
                 mean_1ma_mv [dict get $step before_mv] \
                 mean_10ma_mv [dict get $step after_mv] \
@@ -45,12 +49,9 @@ proc loop::figures {settings} {
                 vgon_lift_mv [expr {($vgon_highest - $vgon_before) * 1e3}]]
         }
         line_step {
+            lassign [event_pair $waveform $settle $window either either] rise fall
             set up $settle
             set down [expr {$settle + $window}]
-            set stop [expr {$down + $window}]
-            set span 300e-9
-            set rise [step_figures $waveform $up $down $span either]
-            set fall [step_figures $waveform $down $stop $span either]
             set times [column $waveform time]
             set vgon [column $waveform v(vgon)]
             set figures [dict create \
@@ -71,7 +72,7 @@ proc loop::figures {settings} {
         }
         startup {
             set stop [expr {$settle + $window}]
-            set figures [startup_figures $waveform 20e-9 $stop 300e-9]
+            set figures [startup_figures $waveform 20e-9 $stop $loop::span]
         }
         delay {
             set figures [delay_figures $waveform [expr {3 * $loop::frame + $loop::frame / $loop::slots / 2}]]
@@ -90,8 +91,6 @@ proc loop::figures {settings} {
     return $figures
 }
 
-# A run that stops on "timestep too small" is run once more with its
-# maximum step cut by a quarter, and its figures name the step it used.
 proc loop::simulate {settings} {
     set channel [open deck.sp w]
     puts -nonewline $channel [deck $settings]
@@ -104,6 +103,11 @@ proc loop::simulate {settings} {
     return $text
 }
 
+# One run in the current folder: write the deck, simulate, measure, and
+# write the figures as "name = value" lines to figures.txt. Any failure
+# leaves no figures file. A run that stops on "timestep too small" is run
+# once more with its maximum step cut by a quarter, and its figures name
+# the step it used.
 proc loop::run_here {settings} {
     set text [simulate $settings]
     if {[string match "*Timestep too small*" $text]} {
