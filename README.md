@@ -2,7 +2,7 @@
 
 shiprim is a digital LDO for 0.9 V digital islands on IHP SG13G2, together with the Magic Tcl library of layout primitives that draws it. The regulator takes VIN (1.2 V nominal, 1.08 V to 1.32 V) and holds VOUT at VREF for a 0.5 mA to 10 mA load with 1 nF of decoupling outside the block. Eight time-interleaved dynamic comparators, one per 100 MHz frame slot, each switch one 40 um sg13_lv_pmos pass segment. Only the kit's 1.2 V devices sg13_lv_nmos and sg13_lv_pmos are used.
 
-The primitives library is in place and signed off cell by cell, and so is the comparator, drawn from it. The segment, the bias, the phase generator and the top level follow, each drawn by calling the library. `signoff/pending` lists every specification row, cell and planted fault that is not built or not met yet.
+The primitives library is in place and signed off cell by cell, and so is the comparator, drawn from it. The segment, the bias, the phase generator and the top level follow, each drawn by calling the library. The loop study (`doc/loop_study.md`) sets the numbers they are built to. `signoff/pending` lists every specification row, cell and planted fault that is not built or not met yet.
 
 ## Fresh machine
 

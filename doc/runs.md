@@ -73,3 +73,20 @@ The earlier runs of this work:
 Inside signoff the spec check took 1032 s. The tests took 43 s more than before, most of it the wider ramp of comparator-bench-offset-against-wide-ramp.
 
 The same design on commit a956f83 ended `SIGNOFF OPEN` after 1032 s, but its tests failed, since the first ramp test was not yet listed. Its figures are the ones in the comparator note. db9d306 gave 576 ps at 1 mV at ss_hot where a956f83 gave 581 ps, so repeated extractions of one layout differ by a few ps.
+
+## Loop study
+
+`make loop-study` is not part of CI. We ran its groups one or a few at a time with `tclsh study/loop/sweep.tcl -only GROUP -jobs 7` on an 8-core machine of the chip kind, with other work sharing it. The wall times it printed were about 2 minutes or less for each group of fewer than 50 runs, 36 minutes for the 720 runs of `offsets`, 17 for `sigma`, 8 for `variant`, 14 for `stronger` and 8 for `own`, about 95 minutes in all. Each steady run of 2.5 us took about 40 s on one thread, and one of 1.5 us about 20 s.
+
+## CI with the loop study
+
+`bash .ci/run` on a clean clone of commit 5ec5238, run as above. It ended with `SIGNOFF OPEN` and `253 passed, 4 failed`, the failures being the four listed misses, the first ramp test of the comparator and the three cases of the sizing sheet's ripple formula against the loop model.
+
+| stage | wall time (s) |
+|---|---|
+| tools and build | 1 |
+| tests (`make test`) | 80 |
+| signoff | 955 |
+| whole run | 1036 |
+
+The tests of the sizing sheet and of the loop model, with their six short loop simulations and six DC runs, add little to the test stage. The signoff stage is unchanged in what it runs.
