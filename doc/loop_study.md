@@ -37,7 +37,7 @@ The model's delay from the 50% point of the rise of P[0] to the 50% point of seg
 | ss_hot | 76 / 43 | 597 / 624 |
 | ff_cold | 86 / 37 | 333 / 294 |
 
-Runs called `budget` set the comparator's delay on each edge so that the loop delay is 0.5 ns on both edges at every corner, the budget of the plan. Runs called `measured` use the first comparator's delays at 1 mV after RC extraction, which its note gives (345 / 371 ps at tt, 522 / 581 ps at ss_hot, 248 / 258 ps at ff_cold). Every other group runs at the budget.
+Runs called `budget` set the comparator's delay on each edge so that the loop delay is 0.5 ns on both edges at every corner, the budget of the plan. Runs called `measured` use the first comparator's delays at 1 mV after RC extraction, which its note gives (345 / 371 ps at tt, 522 / 581 ps at ss_hot, 248 / 258 ps at ff_cold). Every other group runs at the budget, but for the kick runs with VOUT held, whose decisions never change.
 
 ## Steady state
 
@@ -260,7 +260,7 @@ Each decision gives its margin at the worst corner and the runs that show it.
 | comparator offset | at most 3.45 mV of sigma keeps the worst of 40 sets at 24 mV or less at 5 mA and 10 mA; 5 mV gives 24.9 mV | `own_*`, `stronger_*`, `variant_*_lead7p5`; the architecture's budget of 3 mV after drift lies inside this |
 | VREF decoupling | 5 pF, as planned | the study prints no VREF figure; the comparator's kickback row holds a single comparator's kick on it to 5 mV |
 | VGON decoupling | 35 pF from VGON to VIN, as planned | VGON lift on the 1 to 10 mA step at most 5.1 mV of the 10 mV budget (`load_step_*`), without the driver's crowbar charge |
-| OTA | a current gain of 4 from the replica's error, about 3.3 MHz (ss_hot) to 8.8 MHz (ff_cold) of loop bandwidth on 35 pF, 65 uA in both directions, output from 0.07 V to 0.63 V | line step within 8.3 mV at VOUT (`line_step_*`); VGON averages 72.5 mV with the replica at +3 sigma at ss_hot and 0.5 mA (`replica_ss_hot_0p5ma_strong`), below the architecture's lower end of 0.09 V, and 622 mV with it at -3 sigma at ff_cold (`replica_ff_cold_5ma_weak`) |
+| OTA | a current gain of 4 from the replica's error, about 3.3 MHz (ss_hot) to 8.8 MHz (ff_cold) of loop bandwidth on 35 pF, 65 uA in both directions, output from 0.07 V to 0.62 V | line step within 8.3 mV at VOUT (`line_step_*`); VGON averages 72.5 mV with the replica at +3 sigma at ss_hot and 0.5 mA (`replica_ss_hot_0p5ma_strong`), below the architecture's lower end of 0.09 V, and 622 mV with it at -3 sigma at ff_cold (`replica_ff_cold_5ma_weak`) |
 | mean output at VOUT | within 30 mV at 3 sigma | see below |
 | ripple window | 1.5 us after 0.5 us of settling for any CI ripple bench | the least share that 1.5 us reads of the 2 us ripple is 0.91 (`corners_ss_hot_5ma_budget`) |
 
