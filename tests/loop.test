@@ -75,15 +75,7 @@ proc loop_tests::figures {name} {
         if {[catch {close $pipe} message]} {
             dict set finished $name [list error "$output $message"]
         } else {
-            set figures [dict create]
-            set channel [open [file join $work $name figures.txt]]
-            foreach line [split [read $channel] \n] {
-                if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-                    dict set figures $figure $value
-                }
-            }
-            close $channel
-            dict set finished $name [list ok $figures]
+            dict set finished $name [list ok [loop::read_figures [file join $work $name figures.txt]]]
         }
     }
     lassign [dict get $finished $name] status figures

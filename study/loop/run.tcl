@@ -2,6 +2,19 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here deck.tcl]
 source [file join $here measure.tcl]
 
+# The figures that a run wrote, as a dict of name to value.
+proc loop::read_figures {path} {
+    set figures [dict create]
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    close $channel
+    return $figures
+}
+
 # Two events of a step run, the first after SETTLE and the second a WINDOW
 # later, each judged against the steady state over the span before it and
 # before the end of its window.

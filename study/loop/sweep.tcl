@@ -1,12 +1,12 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here deck.tcl]
+source [file join $here run.tcl]
 
 namespace eval loop {
     variable results [file join $here results.txt]
     variable work [file join $root build study loop]
     variable budget 500e-12
     variable loads {0.5e-3 1e-3 5e-3 10e-3}
-    variable corner_names {tt ss_hot ff_cold}
+    variable corner_names [dict keys [corners]]
     # A one-sigma replica current error of 3.7%, the kit's mismatch of one
     # 2 um finger at ff, taken at every corner.
     variable replica_sigma 0.037
@@ -287,7 +287,6 @@ proc loop::write_results {} {
 proc loop::launch {settings} {
     variable work
     variable running
-    variable here
     set name [dict get $settings name]
     set folder [file join $work $name]
     file delete -force $folder
@@ -319,26 +318,16 @@ proc loop::collect {pipe name folder} {
         puts "$name failed: [string trim $::output($pipe)] $message"
         dict unset stored $name
     } else {
-        set channel [open $figures_file]
-        set figures [dict create]
-        foreach line [split [read $channel] \n] {
-            if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-                dict set figures $figure $value
-            }
-        }
-        close $channel
-        dict set stored $name $figures
+        dict set stored $name [read_figures $figures_file]
     }
     unset ::output($pipe)
     dict unset running $pipe
     incr finished
-    set finished
 }
 
 proc loop::run_group {group jobs} {
     variable running
     variable finished
-    variable failures
     set runs [group_$group]
     set running [dict create]
     set finished 0
