@@ -101,8 +101,8 @@ N 1620 0 1720 0 {lab=VSS}
 C {lab_pin.sym} 1720 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=Mlatchp1
 l=0.13u
-w=1.5u
-ng=1
+w=3u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -117,8 +117,8 @@ N 2020 0 2120 0 {lab=VIN}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=Mlatchp2
 l=0.13u
-w=1.5u
-ng=1
+w=3u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -1034,7 +1034,7 @@ N 1220 4700 1320 4700 {lab=VIN}
 C {lab_pin.sym} 1320 4700 0 1 {name=l252 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4700 0 0 {name=Mcapdpfixed
 l=0.13u
-w=0.32u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1066,7 +1066,7 @@ N 2020 4700 2120 4700 {lab=VSS}
 C {lab_pin.sym} 2120 4700 0 1 {name=l260 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 4700 0 0 {name=Mcapdnfixed
 l=0.13u
-w=0.32u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -6,12 +6,44 @@ S {}
 E {}
 T {COMPARATOR} -40 -420 0 0 0.4 0.4 {}
 C {comparator.sym} 700 -260 0 0 {name=xdut}
-C {lab_pin.sym} 600 -300 0 0 {name=l1 sig_type=std_logic lab=clock}
-C {lab_pin.sym} 600 -260 0 0 {name=l2 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 600 -220 0 0 {name=l3 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 800 -260 0 1 {name=l4 sig_type=std_logic lab=decision}
-C {lab_pin.sym} 700 -340 0 1 {name=l5 sig_type=std_logic lab=vin}
-C {gnd.sym} 700 -180 0 0 {name=g6 lab=0}
+C {lab_pin.sym} 600 -350 0 0 {name=lp1 sig_type=std_logic lab=clock_input}
+C {lab_pin.sym} 600 -330 0 0 {name=lp2 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 600 -310 0 0 {name=lp3 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 600 -290 0 0 {name=lp4 sig_type=std_logic lab=calibrate}
+C {lab_pin.sym} 600 -270 0 0 {name=lp5 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 600 -250 0 0 {name=lp6 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 600 -230 0 0 {name=lp7 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 600 -210 0 0 {name=lp8 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 600 -190 0 0 {name=lp9 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 600 -170 0 0 {name=lp10 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 800 -260 0 1 {name=lp11 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 700 -390 0 1 {name=lp12 sig_type=std_logic lab=vin}
+C {gnd.sym} 700 -130 0 0 {name=g6 lab=0}
+T {CLOCK PIN, TRIM CODE AND CALIBRATE} -40 -760 0 0 0.4 0.4 {}
+C {ammeter.sym} 160 -660 0 0 {name=Vclock_probe savecurrent=false}
+C {lab_pin.sym} 160 -690 0 0 {name=lq1 sig_type=std_logic lab=clock}
+C {lab_pin.sym} 160 -630 0 0 {name=lq2 sig_type=std_logic lab=clock_input}
+C {vsource.sym} 320 -660 0 0 {name=Vcalibrate value=\{vdd*calibrate\} savecurrent=false}
+C {lab_pin.sym} 320 -690 0 0 {name=lq3 sig_type=std_logic lab=calibrate}
+C {gnd.sym} 320 -630 0 0 {name=gq4 lab=0}
+C {vsource.sym} 480 -660 0 0 {name=Vtrim0 value="\{vdd*(floor(code/1) - 2*floor(code/2))\}" savecurrent=false}
+C {lab_pin.sym} 480 -690 0 0 {name=lq10 sig_type=std_logic lab=trim0}
+C {gnd.sym} 480 -630 0 0 {name=gq20 lab=0}
+C {vsource.sym} 640 -660 0 0 {name=Vtrim1 value="\{vdd*(floor(code/2) - 2*floor(code/4))\}" savecurrent=false}
+C {lab_pin.sym} 640 -690 0 0 {name=lq11 sig_type=std_logic lab=trim1}
+C {gnd.sym} 640 -630 0 0 {name=gq21 lab=0}
+C {vsource.sym} 800 -660 0 0 {name=Vtrim2 value="\{vdd*(floor(code/4) - 2*floor(code/8))\}" savecurrent=false}
+C {lab_pin.sym} 800 -690 0 0 {name=lq12 sig_type=std_logic lab=trim2}
+C {gnd.sym} 800 -630 0 0 {name=gq22 lab=0}
+C {vsource.sym} 960 -660 0 0 {name=Vtrim3 value="\{vdd*(floor(code/8) - 2*floor(code/16))\}" savecurrent=false}
+C {lab_pin.sym} 960 -690 0 0 {name=lq13 sig_type=std_logic lab=trim3}
+C {gnd.sym} 960 -630 0 0 {name=gq23 lab=0}
+C {vsource.sym} 1120 -660 0 0 {name=Vtrim4 value="\{vdd*(floor(code/16) - 2*floor(code/32))\}" savecurrent=false}
+C {lab_pin.sym} 1120 -690 0 0 {name=lq14 sig_type=std_logic lab=trim4}
+C {gnd.sym} 1120 -630 0 0 {name=gq24 lab=0}
+C {vsource.sym} 1280 -660 0 0 {name=Vtrim5 value="\{vdd*(floor(code/32) - 2*floor(code/64))\}" savecurrent=false}
+C {lab_pin.sym} 1280 -690 0 0 {name=lq15 sig_type=std_logic lab=trim5}
+C {gnd.sym} 1280 -630 0 0 {name=gq25 lab=0}
 T {SUPPLY AND CLOCK} -40 -300 0 0 0.4 0.4 {}
 C {vsource.sym} 0 -200 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 0 -230 0 0 {name=l7 sig_type=std_logic lab=vin}
@@ -47,8 +79,9 @@ T {Each comparison starts from the operating point with the clock low.
 The first evaluation, at 1 ns, sees sense - vref = +30 mV and decides low.
 The second, at 6 ns, sees the trial value, and the held decision is read at 8.5 ns.
 The offset is the trial value at which the decision flips, halved down to 31 uV.} -40 560 0 0 0.3 0.3 {}
-C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 trial=0
+C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 step=10p trial=0
 .csparam supply=\{vdd\}
+.csparam step=\{step\}
 .lib cornerMOSlv.lib mos_tt
 "}
 T {signoff drops the .lib line and supplies the corner's models, temperature, vdd and mismatch.} 1000 -460 0 0 0.3 0.3 {}
@@ -73,7 +106,7 @@ repeat 13
   end
   alterparam trial = $&trial
   reset
-  tran 10p 9n
+  tran $&step 9n 0 $&step
   let held = 1e30
   meas tran held find v(decision) at=8.5n
   if held gt 1e29
