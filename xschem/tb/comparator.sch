@@ -86,9 +86,9 @@ The target moves 0.25 ns after the clock falls, ramping in 100 ps.
 sense - vref by cycle, in mV: +30, then -1 held for five cycles and +1 held for five (delay, wrong decisions, kickback, charge),
 -3, +3, -10, +10, -30, +30 (delays).
 Charges are taken in cycle 4 (deciding high) and cycle 9 (deciding low).} -40 560 0 0 0.3 0.3 {}
-C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 step=10p
+C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 max_step=10p
 .csparam supply=\{vdd\}
-.csparam step=\{step\}
+.csparam max_step=\{max_step\}
 .csparam reference=\{reference\}
 .lib cornerMOSlv.lib mos_tt
 "}
@@ -96,7 +96,7 @@ T {signoff drops the .lib line and supplies the corner's models, temperature and
 C {code_shown.sym} 1000 -260 0 0 {name=measurements only_toplevel=false value=".control
 set num_threads=1
 save v(clock) v(decision) v(vref) i(vsupply) i(vvref_probe) i(vsense_probe) i(vclock_probe)
-tran $&step 171n 0 $&step
+tran $&max_step 171n 0 $&max_step
 let half = supply / 2
 
 * MEASURES

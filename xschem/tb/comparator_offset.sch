@@ -79,9 +79,9 @@ T {Each comparison starts from the operating point with the clock low.
 The first evaluation, at 1 ns, sees sense - vref = +30 mV and decides low.
 The second, at 6 ns, sees the trial value, and the held decision is read at 8.5 ns.
 The offset is the trial value at which the decision flips, halved down to 31 uV.} -40 560 0 0 0.3 0.3 {}
-C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 step=10p trial=0
+C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 max_step=10p trial=0
 .csparam supply=\{vdd\}
-.csparam step=\{step\}
+.csparam max_step=\{max_step\}
 .lib cornerMOSlv.lib mos_tt
 "}
 T {signoff drops the .lib line and supplies the corner's models, temperature, vdd and mismatch.} 1000 -460 0 0 0.3 0.3 {}
@@ -106,7 +106,7 @@ repeat 13
   end
   alterparam trial = $&trial
   reset
-  tran $&step 9n 0 $&step
+  tran $&max_step 9n 0 $&max_step
   let held = 1e30
   meas tran held find v(decision) at=8.5n
   if held gt 1e29
