@@ -61,24 +61,22 @@ C {lab_pin.sym} 160 90 0 0 {name=l14 sig_type=std_logic lab=vref}
 C {capa.sym} 320 60 0 0 {name=Creference value=5p m=1}
 C {lab_pin.sym} 320 30 0 0 {name=l15 sig_type=std_logic lab=vref}
 C {gnd.sym} 320 90 0 0 {name=g16 lab=0}
-T {SENSE, 600 Ohm with 5 pF, led by the node's time constant} -40 180 0 0 0.4 0.4 {}
+T {SENSE, 600 Ohm with 5 pF, both returned to the target} -40 180 0 0 0.4 0.4 {}
 C {vsource.sym} 0 300 0 0 {name=Vtarget value="pwl(0 \{reference+30m\} 2.525n \{reference+30m\} 2.625n \{reference+trial\})" savecurrent=false}
 C {lab_pin.sym} 0 270 0 0 {name=l17 sig_type=std_logic lab=target}
 C {gnd.sym} 0 330 0 0 {name=g18 lab=0}
-C {bsource.sym} 160 300 0 0 {name=Bsense VAR=V FUNC="v(target) + 3n * ddt(v(target))" m=1}
-C {lab_pin.sym} 160 270 0 0 {name=l19 sig_type=std_logic lab=lead}
-C {gnd.sym} 160 330 0 0 {name=g20 lab=0}
 C {res.sym} 320 300 0 0 {name=Rsense value=600 m=1}
-C {lab_pin.sym} 320 270 0 0 {name=l21 sig_type=std_logic lab=lead}
+C {lab_pin.sym} 320 270 0 0 {name=l21 sig_type=std_logic lab=target}
 C {lab_pin.sym} 320 330 0 0 {name=l22 sig_type=std_logic lab=sense}
 C {capa.sym} 480 300 0 0 {name=Csense value=5p m=1}
 C {lab_pin.sym} 480 270 0 0 {name=l23 sig_type=std_logic lab=sense}
-C {gnd.sym} 480 330 0 0 {name=g24 lab=0}
+C {lab_pin.sym} 480 330 0 0 {name=l24 sig_type=std_logic lab=target}
 T {COMPARISON} -40 520 0 0 0.4 0.4 {}
 T {Each comparison starts from the operating point with the clock low.
 The first evaluation, at 1 ns, sees sense - vref = +30 mV and decides low.
 The second, at 6 ns, sees the trial value, and the held decision is read at 8.5 ns.
-The offset is the trial value at which the decision flips, halved down to 31 uV.} -40 560 0 0 0.3 0.3 {}
+sense follows the target exactly, while a kick sees 600 Ohm in parallel with 5 pF.
+The offset is the trial value at which the decision flips, searched from -96 mV to +96 mV and halved 13 times, down to 23 uV.} -40 560 0 0 0.3 0.3 {}
 C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 step=10p trial=0
 .csparam supply=\{vdd\}
 .csparam step=\{step\}
@@ -90,15 +88,15 @@ set num_threads=1
 save v(decision)
 
 * BISECTION
-* Steps 0 and 1 try the ends of the range, the others halve it.
-let lower = -32m
-let upper = 32m
-let step = 0
-repeat 13
-  if step eq 0
+* Attempts 0 and 1 try the ends of the range, the others halve it.
+let lower = -96m
+let upper = 96m
+let attempt = 0
+repeat 15
+  if attempt eq 0
     let trial = lower
   else
-    if step eq 1
+    if attempt eq 1
       let trial = upper
     else
       let trial = (lower + upper) / 2
@@ -114,7 +112,7 @@ repeat 13
     quit 1
   end
   if (held gt 0.1 * supply) and (held lt 0.9 * supply)
-    if step lt 2
+    if attempt lt 2
       echo Error: the decision is unresolved at an end of the search range ($&trial V)
       quit 1
     end
@@ -124,26 +122,26 @@ repeat 13
     break
   end
   let high = held gt 0.5 * supply
-  if step eq 0
+  if attempt eq 0
     if high eq 0
       echo Error: the decision is still low at the bottom of the search range ($&trial V)
       quit 1
     end
   end
-  if step eq 1
+  if attempt eq 1
     if high
       echo Error: the decision is still high at the top of the search range ($&trial V)
       quit 1
     end
   end
-  if step ge 2
+  if attempt ge 2
     if high
       let lower = trial
     else
       let upper = trial
     end
   end
-  let step = step + 1
+  let attempt = attempt + 1
   destroy all
 end
 

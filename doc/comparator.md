@@ -81,8 +81,9 @@ The `comparator` bench runs one transient of 17 cycles. In mV, sense minus vref 
 | vref_decision_fc | the evaluation charge of cycle 4 less that of cycle 9, the part that follows the decision |
 | sense_evaluation_fc, sense_reset_fc, sense_decision_fc | the same for sense |
 | vin_current_ua | the VIN current averaged over cycles 1 to 10, at 100 MHz |
+| clock_charge_fc | the charge the clock pin takes from the start of the clock's rise to the start of its fall, the mean of cycle 4 and cycle 9 |
 
-The `comparator_offset` bench finds the input-referred offset of one sample, the value of sense minus vref at which the decision flips. Each comparison starts from the operating point with the clock low, evaluates once at +30 mV, which decides low, and once at the trial value 5 ns later, and reads the held decision at 8.5 ns. The search first checks both ends of -32 mV to +32 mV and stops with an error unless they decide high and low, then halves the range eleven times, which leaves it 31 uV wide. A decision still between 10% and 90% of VIN at the read, inside the range, ends the search at that trial, since the trial then sits on the threshold. One CI run met this on one sample of 200, after an earlier run of the same design had resolved it, and the run gave no figure under the first rule, which voided the run at any unresolved decision. Its figure offset_mv serves three rows:
+The `comparator_offset` bench finds the input-referred offset of one sample, the value of sense minus vref at which the decision flips. Each comparison starts from the operating point with the clock low, evaluates once at +30 mV, which decides low, and once at the trial value 5 ns later, and reads the held decision at 8.5 ns. The search first checks both ends of -96 mV to +96 mV and stops with an error unless they decide high and low, then halves the range 13 times, which leaves it 23 uV wide. In this bench the 5 pF and the 600 Ohm of sense both return to the target source, so sense follows the target exactly while a kick sees the same impedance as in the `comparator` bench. A decision still between 10% and 90% of VIN at the read, inside the range, ends the search at that trial, since the trial then sits on the threshold. One CI run met this on one sample of 200, after an earlier run of the same design had resolved it, and the run gave no figure under the first rule, which voided the run at any unresolved decision. Its figure offset_mv serves three rows:
 
 | row | samples and corners | limit |
 |---|---|---|
