@@ -458,8 +458,9 @@ proc bench::offset_against_ramp {edit} {
     if {![regexp {ramp_offset_mv = (\S+)} [bench::read_text [file join $folder run.log]] -> ramp]} {
         return "the ramp printed no offset: [lindex [dict get $result errors] 0]"
     }
-    if {$edit eq "bench::wide_ramp" && ![regexp {first=-12m step=0.2m cycles=120} [bench::read_text [file join $folder run.sp]]]} {
-        return "the ramp was not widened"
+    set moved [dict create bench::wide_ramp {first=-12m step=0.2m cycles=120} bench::low_ramp {first=-24m step=0.2m cycles=120}]
+    if {[dict exists $moved $edit] && ![regexp [dict get $moved $edit] [bench::read_text [file join $folder run.sp]]]} {
+        return "the ramp was not moved"
     }
     list [expr {abs($bisection) > 2 ? "large enough" : "offset $bisection mV is too small to tell"}] \
         [bench::within $bisection $ramp 0.3]
@@ -479,6 +480,16 @@ test comparator-bench-offset-against-wide-ramp {bisection and a wider slow ramp 
     bench::offset_against_ramp bench::wide_ramp
 } -result {{large enough} ok}
 
+# The same comparison over a ramp from -24 mV to 0 mV, which covers the
+# offset of seed 4 on the StrongARM cell.
+proc bench::low_ramp {text} {
+    string map {"first=-8m step=0.2m cycles=80" "first=-24m step=0.2m cycles=120"} [bench::ramp $text]
+}
+
+test comparator-bench-offset-against-low-ramp {bisection and a slow ramp below zero find one offset} -body {
+    bench::offset_against_ramp bench::low_ramp
+} -result {{large enough} ok}
+
 # Linear interpolation of the first rising crossing of LEVEL after T0.
 proc bench::crossing {times values level t0} {
     set previous_t ""
@@ -493,7 +504,7 @@ proc bench::crossing {times values level t0} {
 }
 
 proc bench::with_waveform {text} {
-    set transient "tran \$&step 171n 0 \$&step\n"
+    set transient "tran \$&max_step 171n 0 \$&max_step\n"
     if {[string first $transient $text] < 0} {
         error "the deck has no transient of 171 ns"
     }
