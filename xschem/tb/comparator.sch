@@ -86,7 +86,7 @@ The target moves 0.25 ns after the clock falls, ramping in 100 ps.
 sense - vref by cycle, in mV: +30, then -1 held for five cycles and +1 held for five (delay, wrong decisions, kickback, charge),
 -3, +3, -10, +10, -30, +30 (delays).
 Charges are taken in cycle 4 (deciding high) and cycle 9 (deciding low).} -40 560 0 0 0.3 0.3 {}
-C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 max_step=10p
+C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 max_step=5p
 .csparam supply=\{vdd\}
 .csparam max_step=\{max_step\}
 .csparam reference=\{reference\}
