@@ -159,7 +159,9 @@ proc device_row {x y type devices {options {}}} {
     set top [levels $strips [lmap j [lseq 0 $nf] {expr {$j * 2}}]]
     set bottom [lmap net [lsort -unique $gates] {list $net}]
     if {[dict exists $options separate]} {
-        set top [lmap net [lsort -unique $strips] {list $net}]
+        set nets [lsort -unique $strips]
+        set supplies [lsearch -all -inline -regexp $nets {^(VSS|VIN)$}]
+        set top [lmap net [concat [lsearch -all -inline -not -regexp $nets {^(VSS|VIN)$}] $supplies] {list $net}]
         dict unset options separate
     }
     set tied {}
@@ -370,6 +372,11 @@ proc route::reach {net x pieces ys} {
     }
     set ylo [tcl::mathfunc::min {*}$ys {*}[lmap p $pieces {lindex $p 1}]]
     set yhi [tcl::mathfunc::max {*}$ys {*}[lmap p $pieces {lindex $p 3}]]
+    # A jumper between rails at one level keeps the M3.d area.
+    if {$yhi - $ylo < 500} {
+        set ylo [expr {($ylo + $yhi) / 2 - 250}]
+        set yhi [expr {$ylo + 500}]
+    }
     if {![clear_of metal3 $net [list [expr {$x - 150}] $ylo [expr {$x + 150}] $yhi]]} {
         return {}
     }
@@ -507,7 +514,7 @@ proc route::split_net {net pieces} {
         set left [lrange $sorted 0 [expr {$cut - 1}]]
         set right [lrange $sorted $cut end]
         set best {}
-        for {set y [expr {($ylo - 3000) / 50 * 50}]} {$y <= $yhi + 3000} {incr y 100} {
+        for {set y [expr {($ylo - 1500) / 50 * 50}]} {$y <= $yhi + 1500} {incr y 100} {
             set bar [list [expr {$y - 150}] [expr {$y + 150}]]
             set a [best $net $left $bar]
             if {$a eq ""} {
@@ -612,7 +619,8 @@ proc band_width {band} {
 }
 
 # Bands of rows from the bottom up, each band's rows left to right and
-# centred on x. Returns the placed rows and the top of the stack.
+# centred on x, and lined up at the top, where their supply rails are, so
+# that these meet. Returns the placed rows and the top of the stack.
 proc stack {centre y bands} {
     set placed {}
     foreach band $bands {
@@ -623,7 +631,8 @@ proc stack {centre y bands} {
         foreach spec $band size $sizes {
             lassign $size slot - w
             set offset [on_grid [expr {($slot - $w) / 2}]]
-            lappend placed [wiring::add [draw_spec [expr {$x + $offset}] $y $spec]]
+            set h [lindex $size 1]
+            lappend placed [wiring::add [draw_spec [expr {$x + $offset}] [expr {$y + $height - $h}] $spec]]
             incr x [expr {$slot + $::row_gap}]
         }
         incr y [expr {$height + $::band_gap}]
@@ -679,10 +688,10 @@ set switches_dn {
 # Each trim inverter pair gets a slot wide enough for the jumpers of its
 # four nets.
 set inverters_n {
-    {{nmos {{Minvertern0 d} {Minvertern1 s}} {separate 1 slot 2400}} {nmos {{Minvertern2 d} {Minvertern3 s}} {separate 1 slot 2400}} {nmos {{Minvertern4 d} {Minvertern5 s}} {separate 1 slot 2400}}}
+    {{nmos {{Minvertern0 d} {Minvertern1 s}} {separate 1 slot 1800}} {nmos {{Minvertern2 d} {Minvertern3 s}} {separate 1 slot 1800}} {nmos {{Minvertern4 d} {Minvertern5 s}} {separate 1 slot 1800}}}
 }
 set inverters_p {
-    {{pmos {{Minverterp0 d} {Minverterp1 s}} {separate 1 slot 2400}} {pmos {{Minverterp2 d} {Minverterp3 s}} {separate 1 slot 2400}} {pmos {{Minverterp4 d} {Minverterp5 s}} {separate 1 slot 2400}}}
+    {{pmos {{Minverterp0 d} {Minverterp1 s}} {separate 1 slot 1800}} {pmos {{Minverterp2 d} {Minverterp3 s}} {separate 1 slot 1800}} {pmos {{Minverterp4 d} {Minverterp5 s}} {separate 1 slot 1800}}}
 }
 set logic_n {
     {{nmos {{Mset d} {Mclear s}} {separate 1}}}
@@ -726,7 +735,7 @@ set right_bands [concat [lrange $bank_dn 0 5] [lrange $switches_dn 1 1] [lrange 
     [lrange $switches_dn 0 0] $logic_n]
 set core_width [widest [concat $core_n $core_p]]
 set side_width [widest [concat $left_bands $right_bands $inverters_p $logic_p]]
-set channel 2000
+set channel 500
 set side_centre [on_grid [expr {$core_width / 2 + $channel + $side_width / 2}]]
 
 lassign [stack -$side_centre 0 $left_bands] rows_left
@@ -772,8 +781,53 @@ proc ring_tap {net box side y} {
 
 # SUPPLIES
 # Each supply rail runs along its level to the nearer ring side where
-# nothing is in the way, or else takes a jumper to a rail that does.
-proc feed {net box} {
+# nothing is in the way, or else drops a Metal5 strap to the ring side
+# at end, or takes a jumper to a rail that is fed.
+set straps {}
+
+proc strap {net piece box end} {
+    lassign $piece x0 y0 x1 y1
+    lassign $box bx0 by0 bx1 by1
+    set c [shiprim::ring_clearance]
+    set y [expr {($y0 + $y1) / 2}]
+    set ring_y [expr {$end eq "bottom" ? $by0 - $c - $::ring / 2 : $by1 + $c + $::ring / 2}]
+    for {set x [expr {($x0 + 150 + 49) / 50 * 50}]} {$x + 150 <= $x1} {incr x 50} {
+        set cut [list [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$y + 150}]]
+        set pad [list [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]]
+        set line [list [expr {$x - 150}] [expr {min($y, $ring_y) - 300}] [expr {$x + 150}] [expr {max($y, $ring_y) + 300}]]
+        if {![route::clear_of metal3 $net $pad] || ![route::bar_clear $net $pad]} {
+            continue
+        }
+        set free 1
+        foreach other $::straps {
+            lassign $other sx0 sy0 sx1 sy1
+            if {$sx0 < [lindex $line 2] + 210 && $sx1 > [lindex $line 0] - 210 && $sy0 < [lindex $line 3] + 210 && $sy1 > [lindex $line 1] - 210} {
+                set free 0
+            }
+        }
+        if {!$free} {
+            continue
+        }
+        foreach {via metal} {via2 metal3 via3 metal4 via4 {}} {
+            wiring::cut $via {*}$cut
+            if {$metal ne ""} {
+                shiprim::fill $metal {*}$pad
+            }
+        }
+        dict lappend ::wiring::rails $net [list metal3 $pad]
+        dict lappend ::wiring::bars $net $pad
+        set size [expr {$::ring - 40}]
+        shiprim::via_stack -x [shiprim::um [expr {$x - $size / 2}]] -y [shiprim::um [expr {$ring_y - $size / 2}]] \
+            -width [shiprim::um $size] -height [shiprim::um $size] -from metal1 -to metal5
+        set line [list [expr {$x - 150}] [expr {min($y, $ring_y) - 150}] [expr {$x + 150}] [expr {max($y, $ring_y) + 150}]]
+        shiprim::fill metal5 {*}$line
+        lappend ::straps $line
+        return 1
+    }
+    return 0
+}
+
+proc feed {net box end} {
     set waiting {}
     set fed {}
     lassign $box bx0 by0 bx1 by1
@@ -796,6 +850,10 @@ proc feed {net box} {
                 set done 1
                 break
             }
+        }
+        if {!$done && [strap $net $piece $box $end]} {
+            lappend fed $piece
+            set done 1
         }
         if {!$done} {
             lappend waiting $piece
@@ -837,8 +895,8 @@ foreach net [lsort [dict keys $wiring::rails]] {
         route::net $net
     }
 }
-feed VSS $nmos_box
-feed VIN $pmos_box
+feed VSS $nmos_box bottom
+feed VIN $pmos_box top
 
 # Every device of the schematic is drawn, with all its fingers.
 dict for {name values} $devices {
