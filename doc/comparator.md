@@ -48,21 +48,14 @@ At 1 mV, o1 and o2 rise together before the latch resolves, to about 0.55 V at s
 
 ## Layout
 
-`magic/cells/comparator.tcl` draws the cell from the primitives alone and routes it with Metal3 jumpers and Metal4 bars that land on the primitives' Metal2 rails. The generator checks every jumper against the Metal3 already drawn and stops on a short, on a gap under the M3.b spacing, and on a jumper that reaches fewer than two pieces of its net.
+`magic/cells/comparator.tcl` reads every device of the schematic's netlist, with its nets, width, length and finger count, and draws it from the primitives alone. It stops when a device it places is missing, when two devices that must match differ, when the devices of one row differ in finger size or do not share the strip between them, and when a device of the schematic is not drawn with all its fingers.
 
-From the bottom, the cell stacks:
+Devices are drawn in rows with `shiprim::draw_row`, one diffusion each, neighbours sharing a strip; the input pair is a common-centroid pair of two units a device. Fingers narrower than a contact (the 0.24 um capacitor fingers and the 0.15 um switches) get a pad of diffusion around each contact. The cell stacks:
 
-- the logic PMOS (buffers, latch, clock inverter) in an n-well ring of its own;
-- one p-tap ring around all NMOS: the logic NMOS, a gap for the Metal4 bars between the logic and the core, the first-stage tail with the two stops, the input pair, the second-stage inputs and the latch NMOS;
-- an n-well ring around the core PMOS: the two resets, the latch PMOS and the two halves of the second-stage tail.
+- one p-tap ring around all NMOS: the dp capacitor bank, its switches and the trim inverters on the left; the tail, the input pair, the two latch NMOS and the buffers on the centre line; the dn bank, its switches and the held decision's NMOS on the right. The dn bank is the mirror image of the dp bank.
+- an n-well ring around all PMOS: the trim inverters on the left, the latch PMOS, the buffers and the resets on the centre line, the calibration switches and the held decision's PMOS on the right.
 
-The logic is a row of columns, each with its NMOS above and its PMOS below, in this order from the left: buffer1, set, the two hold inverters, clear, the clear inverter, buffer2 and the clock inverter. The set column has no NMOS and the clear column no PMOS. Within a band the devices line up at the top, and the rails of their supply join from column to column across a column that lacks a device there.
-
-The pair, the second-stage inputs and both latch halves share one centre line. dp and dn run on jumpers one lane either side of it, from the pair up to the resets, crossing the same rows, so that both carry the same wiring. o1 and o2 run on jumpers from the latch PMOS straps down to the buffers, again mirror images of each other. The two n-well rings share no well, so a Metal3 jumper outside the rings joins their VIN sides.
-
-Through the ring alone, the stops and the logic sat about 90 Ohm from the ground of the second stage in the extracted netlist, which degenerated the first stage and slowed the buffers. A ground jumper inside each side of the p-tap ring now joins the ground rails of the second-stage inputs and the latch NMOS, which are extended out to it, to the stops' ground rail on the right and the logic's on the left. The ring leaves a lane of 0.7 um left of the stops for the left jumper. In the extracted cell the logic and the stops now sit 24 Ohm to 39 Ohm from the VSS port, by the effective resistance of the extracted VSS network at each device's source.
-
-The p-tap ring is as wide as the logic band, so beside the second-stage inputs, between the o1 and o2 jumpers and the ground jumpers, about 3 um stay free on each side for trim devices on dp and dn. The extended ground rails of the second stage cross that space in Metal2, so trim devices there must fit between them.
+Each net is routed with a Metal3 jumper that lands on all its Metal2 rails, each rail extended along its level; the mirrored nets (dp and dn, o1 and o2, ob1 and ob2, each bit of the banks) are placed as mirror images where they fit. A net whose rails no single jumper reaches gets two jumpers joined by a Metal4 bar. Supply rails run to the side of their ring, or drop a Metal5 strap to it.
 
 ## Benches
 
