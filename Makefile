@@ -47,7 +47,7 @@ $(NETLISTS) &: netlist/test_cells.tcl magic/cells/test_cells.tcl | $(HOME)/.xsch
 $(BUILD)/netlist/comparator.spice: xschem/comparator.sch xschem/comparator.sym | $(HOME)/.xschem
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
-	grep -qx '.subckt comparator clock vref sense decision trim0 trim1 trim2 trim3 trim4 trim5 calibrate VIN VSS' $@
+	grep -qx '.subckt comparator clock vref sense decision VIN VSS' $@
 
 # BENCHES
 BENCHES := comparator comparator_offset

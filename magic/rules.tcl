@@ -10,7 +10,6 @@ namespace eval shiprim {
 
         Gat_a   0.13
         Gat_c   0.18
-        Gat_d   0.07
 
         Cnt_a   0.16
         Cnt_b   0.18

@@ -16,7 +16,7 @@ namespace eval bench {
             delay_rise_3mv_ps delay_fall_3mv_ps delay_3mv_ps
             delay_rise_10mv_ps delay_fall_10mv_ps delay_10mv_ps
             delay_rise_30mv_ps delay_fall_30mv_ps delay_30mv_ps
-            kickback_mv wrong_decisions vin_current_ua clock_charge_fc
+            kickback_mv wrong_decisions vin_current_ua
             vref_evaluation_fc vref_reset_fc vref_decision_fc
             sense_evaluation_fc sense_reset_fc sense_decision_fc
         } \
@@ -100,18 +100,6 @@ proc bench::run {name standin {parameters {}} {edit {}}} {
     return $result
 }
 
-# An EDIT that sets the deck's own parameters from VALUES, a dict. A .param
-# line ahead of the deck would not do, since ngspice keeps the last value.
-proc bench::setting {values text} {
-    dict for {parameter value} $values {
-        set pattern [format {(\n\.param [^\n]*\y%s=)\S+} $parameter]
-        if {![regsub $pattern $text "\\1$value" text]} {
-            error "the deck sets no $parameter"
-        }
-    }
-    return $text
-}
-
 # The comparator as drawn in the schematic, at the typical corner, with the
 # mismatch of one fixed seed where SEED is given.
 proc bench::cell_header {seed} {
@@ -126,8 +114,8 @@ proc bench::cell_header {seed} {
 }
 
 # One figure, rounded to DIGITS decimals, or why there is none.
-proc bench::figure {name standin parameters figure {digits 1} {edit {}}} {
-    set result [run $name $standin $parameters $edit]
+proc bench::figure {name standin parameters figure {digits 1}} {
+    set result [run $name $standin $parameters]
     if {![dict exists $result figures $figure]} {
         return "no $figure: [lindex [dict get $result errors] 0]"
     }
@@ -247,37 +235,6 @@ test comparator-bench-sense-evaluation-charge {0.5 fC from sense, none from vref
         [bench::within [bench::figure comparator behavioural $parameters vref_evaluation_fc 4] 0 0.01]
 } -result {ok ok}
 
-# CLOCK CHARGE
-# The figure counts from the start of each clock rise to the start of its
-# fall, so a capacitor on the clock pin takes C vdd and gives none of it back.
-# At the deck's 10 ps step ngspice's integral over the ideal 50 ps edge comes
-# out 1% high.
-
-test comparator-bench-clock-charge-capacitor {10 fF on the clock pin takes 12 fC} -body {
-    bench::within [bench::figure comparator behavioural {standin_clock_capacitance 10f} clock_charge_fc 4] 12 0.2
-} -result ok
-
-test comparator-bench-clock-charge-vdd {the same 10 fF takes 10.8 fC at 1.08 V} -body {
-    bench::within [bench::figure comparator behavioural {standin_clock_capacitance 10f} clock_charge_fc 4 \
-        {bench::setting {vdd 1.08}}] 10.8 0.2
-} -result ok
-
-test comparator-bench-clock-charge-none {no charge at the clock pin} -body {
-    bench::within [bench::figure comparator behavioural {} clock_charge_fc 4] 0 0.001
-} -result ok
-
-# 1 uA while the clock is below half of VIN gives 8.75 fC in each cycle, of
-# which the window holds only the first 25 ps of the rise, 0.025 fC.
-test comparator-bench-clock-charge-while-low {a current while the clock is low does not count} -body {
-    bench::within [bench::figure comparator behavioural {standin_clock_low_current 1u} clock_charge_fc 4] 0.025 0.01
-} -result ok
-
-# 0.4 uA from half of the rise to the start of the fall, 1.225 ns, takes
-# 0.49 fC in cycle 4, which decides high, and nothing in cycle 9.
-test comparator-bench-clock-charge-mean {the mean of a cycle deciding high and one deciding low} -body {
-    bench::within [bench::figure comparator behavioural {standin_clock_high_current 0.4u} clock_charge_fc 4] 0.245 0.01
-} -result ok
-
 # WRONG DECISIONS
 # With hysteresis past 1 mV the decision never rises in the 1 mV block,
 # so the five cycles at -1 mV are wrong.
@@ -303,25 +260,25 @@ test comparator-bench-high-level-enough {a high level of 91 percent of VIN is} -
 } -result 0
 
 # OFFSET
-# The bisection ends 23 uV wide, so the offset is found within 12 uV.
+# The bisection ends 31 uV wide, so the offset is found within 16 uV.
 
 foreach {name offset} {
     positive 2.5m
     negative -2.5m
     zero 0
-    top 95.9m
-    bottom -95.9m
+    top 31.9m
+    bottom -31.9m
 } {
     test comparator-bench-offset-$name "offset of $offset" -body {
         bench::within [bench::figure comparator_offset behavioural [list standin_offset $offset] offset_mv 4] \
-            [expr {[string map {m e-3} $offset] * 1e3}] 0.012
+            [expr {[string map {m e-3} $offset] * 1e3}] 0.016
     } -result ok
 }
 
 foreach {name offset} {
-    above 96.1m
-    below -96.1m
-    far 120m
+    above 32.1m
+    below -32.1m
+    far 40m
 } {
     test comparator-bench-offset-outside-$name "offset of $offset is outside the range" -body {
         list [bench::verdict comparator_offset behavioural [list standin_offset $offset]] \
@@ -338,53 +295,21 @@ test comparator-bench-offset-high-level-short {a high level of 89 percent of VIN
 } -result failed
 
 # A decision left at half of VIN inside the range marks the threshold, and
-# at an end of the range it voids the run. The trials run 0, 48, 24, 12, 6,
-# 3, 1.5, 2.25 and 2.625 mV, the first within 0.2 mV of an offset of 2.5 mV,
-# so the search returns 2.625 mV exactly, where a search that ran on would
-# end within 12 uV of 2.5 mV.
+# at an end of the range it voids the run. The search reaches the trial of
+# 2.5 mV, so it returns that trial exactly, where a search that ran on would
+# end at 2.516 mV.
 test comparator-bench-offset-undecided-inside {undecided within 0.2 mV of an offset of 2.5 mV} -body {
-    bench::within [bench::figure comparator_offset behavioural {standin_offset 2.5m standin_undecided 0.2m} offset_mv 4] 2.625 0.001
+    bench::within [bench::figure comparator_offset behavioural {standin_offset 2.5m standin_undecided 0.2m} offset_mv 4] 2.5 0.001
 } -result ok
 
 test comparator-bench-offset-undecided-end {undecided over the whole range} -body {
-    list [bench::verdict comparator_offset behavioural {standin_offset 2.5m standin_undecided 120m}] \
-        [bench::reason comparator_offset behavioural {standin_offset 2.5m standin_undecided 120m}]
+    list [bench::verdict comparator_offset behavioural {standin_offset 2.5m standin_undecided 40m}] \
+        [bench::reason comparator_offset behavioural {standin_offset 2.5m standin_undecided 40m}]
 } -match glob -result {failed {Error: the decision is unresolved at an end of the search range*}}
 
 test comparator-bench-offset-high-level-enough {a high level of 91 percent of VIN} -body {
-    bench::within [bench::figure comparator_offset behavioural {standin_high 0.91 standin_offset 2.5m} offset_mv 4] 2.5 0.012
+    bench::within [bench::figure comparator_offset behavioural {standin_high 0.91 standin_offset 2.5m} offset_mv 4] 2.5 0.016
 } -result ok
-
-# TRIM CODE AND CALIBRATE
-# The stand-in's offset is (code - 32) mV, the code read from its trim pins
-# with trim5 the most significant bit. Each single bit, none and all of them
-# show the order and the weight of every pin.
-
-set trimmed {standin_trim_step 1m}
-
-foreach code {0 1 2 4 8 16 32 63} {
-    test comparator-bench-trim-code-$code "trim code $code gives [expr {$code - 32}] mV" -body {
-        bench::within [bench::figure comparator_offset behavioural $::trimmed offset_mv 4 \
-            [list bench::setting [list code $code]]] [expr {$code - 32}] 0.012
-    } -result ok
-}
-
-# With both inputs on vref an offset of 2.5 mV decides high at every trial.
-test comparator-bench-calibrate-offset {calibrate high leaves no threshold to find} -body {
-    set parameters {standin_offset 2.5m}
-    set edit {bench::setting {calibrate 1}}
-    list [bench::verdict comparator_offset behavioural $parameters $edit] \
-        [bench::reason comparator_offset behavioural $parameters $edit]
-} -match glob -result {failed {Error: the decision is still high at the top of the search range*}}
-
-test comparator-bench-calibrate-decisions {calibrate high never decides high} -body {
-    set edit {bench::setting {calibrate 1}}
-    list [bench::verdict comparator behavioural {} $edit] [bench::reason comparator behavioural {} $edit]
-} -match glob -result {failed {Error: measure*rise_1mv*}}
-
-test comparator-bench-setting-missing {a parameter the deck does not set} -body {
-    bench::verdict comparator_offset behavioural {} {bench::setting {trim_code 3}}
-} -returnCodes error -result {the deck sets no trim_code}
 
 # RUNS THAT MUST FAIL
 
@@ -440,11 +365,8 @@ proc bench::ramp {text} {
 }
 
 proc bench::stiff {text} {
-    foreach resistor {"Rreference reference vref 10k" "Rsense target sense 600"} {
-        if {![regsub "\n$resistor\[^\n\]*" $text "\n[lrange $resistor 0 2] 1" text]} {
-            error "no $resistor in the deck"
-        }
-    }
+    regsub {\nRreference reference vref 10k[^\n]*} $text "\nRreference reference vref 1" text
+    regsub {\nRsense lead sense 600[^\n]*} $text "\nRsense lead sense 1" text
     return $text
 }
 
@@ -458,9 +380,8 @@ proc bench::offset_against_ramp {edit} {
     if {![regexp {ramp_offset_mv = (\S+)} [bench::read_text [file join $folder run.log]] -> ramp]} {
         return "the ramp printed no offset: [lindex [dict get $result errors] 0]"
     }
-    set moved [dict create bench::wide_ramp {first=-12m step=0.2m cycles=120} bench::low_ramp {first=-24m step=0.2m cycles=120}]
-    if {[dict exists $moved $edit] && ![regexp [dict get $moved $edit] [bench::read_text [file join $folder run.sp]]]} {
-        return "the ramp was not moved"
+    if {$edit eq "bench::wide_ramp" && ![regexp {first=-12m step=0.2m cycles=120} [bench::read_text [file join $folder run.sp]]]} {
+        return "the ramp was not widened"
     }
     list [expr {abs($bisection) > 2 ? "large enough" : "offset $bisection mV is too small to tell"}] \
         [bench::within $bisection $ramp 0.3]
@@ -480,16 +401,6 @@ test comparator-bench-offset-against-wide-ramp {bisection and a wider slow ramp 
     bench::offset_against_ramp bench::wide_ramp
 } -result {{large enough} ok}
 
-# The same comparison over a ramp from -24 mV to 0 mV, which covers the
-# offset of seed 4 on the StrongARM cell.
-proc bench::low_ramp {text} {
-    string map {"first=-8m step=0.2m cycles=80" "first=-24m step=0.2m cycles=120"} [bench::ramp $text]
-}
-
-test comparator-bench-offset-against-low-ramp {bisection and a slow ramp below zero find one offset} -body {
-    bench::offset_against_ramp bench::low_ramp
-} -result {{large enough} ok}
-
 # Linear interpolation of the first rising crossing of LEVEL after T0.
 proc bench::crossing {times values level t0} {
     set previous_t ""
@@ -504,18 +415,11 @@ proc bench::crossing {times values level t0} {
 }
 
 proc bench::with_waveform {text} {
-    set transient "tran \$&max_step 171n 0 \$&max_step\n"
-    if {[string first $transient $text] < 0} {
-        error "the deck has no transient of 171 ns"
-    }
-    string map [list $transient "${transient}wrdata waveform.txt v(clock) v(decision)\n"] $text
+    string map {"tran 5p 171n\n" "tran 5p 171n\nwrdata waveform.txt v(clock) v(decision)\n"} $text
 }
 
 test comparator-bench-delay-against-waveform {the rise delay at 1 mV read off the waveform} -body {
     set result [bench::run comparator cell {} bench::with_waveform]
-    if {![dict exists $result figures delay_rise_1mv_ps]} {
-        return "no delay: [lindex [dict get $result errors] 0]"
-    }
     set printed [dict get $result figures delay_rise_1mv_ps]
     set channel [open [file join [dict get $result folder] waveform.txt]]
     set times {}

@@ -46,6 +46,6 @@ test comparator-layout-pair-unequal {the two devices of the input pair differ} -
 
 test comparator-layout-device-missing {a device the layout draws is not in the schematic} -body {
     comparator_layout::build pair_only.spice
-} -result {failed 0 {comparator: the schematic has no device Mlatchn1}}
+} -result {failed 0 {comparator: the schematic has no device Minput1}}
 
 cleanupTests

@@ -1,13 +1,13 @@
-set ports {clock vref sense decision trim0 trim1 trim2 trim3 trim4 trim5 calibrate VIN VSS}
+set ports {clock vref sense decision VIN VSS}
 
 # SIZES
-# Every size and every connection comes from the schematic, through the
-# netlist that xschem writes, so the two views cannot drift apart.
+# Every size comes from the schematic, through the netlist that xschem
+# writes, so the two views cannot drift apart.
 proc read_schematic {path} {
     set channel [open $path]
     set devices [dict create]
     foreach line [split [read $channel] \n] {
-        if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_([np])mos\s} $line -> name d g s b kind]} {
+        if {![regexp {^X(\S+)\s.*\ssg13_lv_[np]mos\s} $line -> name]} {
             continue
         }
         foreach key {w l ng} {
@@ -16,8 +16,6 @@ proc read_schematic {path} {
             }
             dict set devices $name $key $value
         }
-        dict set devices $name nets [list $d $g $s]
-        dict set devices $name type ${kind}mos
     }
     close $channel
     if {[dict size $devices] == 0} {
@@ -28,170 +26,72 @@ proc read_schematic {path} {
 
 set devices [read_schematic [file join $out netlist comparator.spice]]
 
-proc device {name key} {
-    if {![dict exists $::devices $name]} {
-        error "comparator: the schematic has no device $name"
-    }
-    return [dict get $::devices $name $key]
-}
-
-# The finger width and count of a device, or of several that must be equal.
+# The finger width and count of a device, or of two that must be equal.
 proc fingers {args} {
     foreach name $args {
-        device $name w
+        if {![dict exists $::devices $name]} {
+            error "comparator: the schematic has no device $name"
+        }
     }
-    set first [lindex $args 0]
+    set first [dict get $::devices [lindex $args 0]]
     foreach name $args {
-        foreach key {w l ng} {
-            if {[device $name $key] != [device $first $key]} {
-                error "comparator: $name differs from $first in the schematic"
-            }
+        if {[dict get $::devices $name] ne $first} {
+            error "comparator: $name differs from [lindex $args 0] in the schematic"
         }
     }
-    set w [device $first w]
-    set ng [device $first ng]
-    return [list [expr {double($w) / $ng}] $ng [device $first l]]
+    dict with first {}
+    return [list [expr {double($w) / $ng}] $ng $l]
 }
 
-# The dp and dn sides match device for device.
-foreach {dp dn} {
-    Mreference Msense Mlatchn1 Mlatchn2 Mlatchp1 Mlatchp2 Mreseto1 Mreseto2 Mresetdp Mresetdn
-    Mbuffer1n Mbuffer2n Mbuffer1p Mbuffer2p Mset Mclear Mcapdpfixed Mcapdnfixed
-    Mswitchdpfixed Mswitchdnfixed
+proc row_size {kind args} {
+    lassign [fingers {*}$args] w ng l
+    if {$kind eq "pair"} {
+        return [list w $w units [expr {$ng / 2}] l $l]
+    }
+    return [list w $w nf $ng l $l]
+}
+
+set size [dict create \
+    pair [row_size pair Mreference Msense] \
+    second [row_size pair Minput1 Minput2] \
+    tail [row_size row Mtail] \
+    stop [row_size row Mstop1 Mstop2] \
+    latch_n [row_size row Mlatchn1 Mlatchn2] \
+    latch_p [row_size row Mlatchp1 Mlatchp2] \
+    tail2 [row_size row Mtail2a Mtail2b] \
+    reset [row_size row Mresetdp Mresetdn]]
+
+proc size_of {group key} {
+    return [dict get $::size $group $key]
+}
+
+# Each logic column as {name input output nmos pmos}, left to right, with
+# each device as {w nf}, or empty where the column has no device of that
+# type. The decision latch is a set PMOS, a clear NMOS with the inverter
+# that drives it, and two small inverters that hold the state.
+set columns {}
+foreach {name input output nmos pmos} {
+    buffer1         o1        ob1       Mbuffer1n Mbuffer1p
+    set             ob1       decision  -         Mset
+    hold1           decisionb decision  Mholdn1   Mholdp1
+    hold2           decision  decisionb Mholdn2   Mholdp2
+    clear           clear     decision  Mclear    -
+    clear_inverter  ob2       clear     Mclearn   Mclearp
+    buffer2         o2        ob2       Mbuffer2n Mbuffer2p
+    clock_inverter  clock     clockb    Mclockn   Mclockp
 } {
-    fingers $dp $dn
-}
-for {set k 0} {$k < 6} {incr k} {
-    fingers Mcapdp$k Mcapdn$k
-    fingers Mswitchdp$k Mswitchdn$k
-}
-
-# ROWS
-# A row lists its devices left to right as {name first count}: first is
-# d or s, the terminal of the device's leftmost strip, and count the
-# fingers drawn there, all of them when left out. Neighbouring devices
-# share the strip between them, so their nets must agree there. Every
-# device of a row has the same finger width and length.
-set drawn [dict create]
-
-proc row_nets {type devices} {
-    set strips {}
-    set gates {}
-    set width ""
-    foreach entry $devices {
-        lassign $entry name first count
-        lassign [fingers $name] w ng l
-        if {[device $name type] ne $type} {
-            error "comparator: $name is no $type"
-        }
-        if {$count eq ""} {
-            set count $ng
-        }
-        dict incr ::drawn $name $count
-        if {$width eq ""} {
-            set width [list $w $l]
-        } elseif {$width ne [list $w $l]} {
-            error "comparator: $name differs in finger size from its row, [lindex $devices 0 0]"
-        }
-        lassign [device $name nets] d g s
-        set ends [expr {$first eq "d" ? [list $d $s] : [list $s $d]}]
-        if {[llength $strips] && [lindex $strips end] ne [lindex $ends 0]} {
-            error "comparator: $name does not share a strip with its neighbour in its row"
-        }
-        if {![llength $strips]} {
-            lappend strips [lindex $ends 0]
-        }
-        for {set i 0} {$i < $count} {incr i} {
-            lappend gates $g
-            lappend strips [lindex $ends [expr {($i + 1) % 2}]]
-        }
+    set shapes {}
+    foreach device [list $nmos $pmos] {
+        lappend shapes [expr {$device eq "-" ? {} : [lrange [fingers $device] 0 1]}]
     }
-    return [list $width $gates $strips]
-}
-
-# Nets share a rail level where their spans leave a rail space between
-# them; a net alone on its level gets a rail across the row.
-proc levels {nets positions} {
-    set spans [dict create]
-    foreach net $nets x $positions {
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] x0 x1
-            dict set spans $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
-    }
-    set widths {}
-    dict for {net span} $spans {
-        lappend widths [list $net [expr {[lindex $span 1] - [lindex $span 0]}]]
-    }
-    set order [lmap item [lsort -integer -decreasing -index 1 $widths] {lindex $item 0}]
-    set result {}
-    foreach net $order {
-        lassign [dict get $spans $net] x0 x1
-        set placed 0
-        for {set i 0} {$i < [llength $result]} {incr i} {
-            set fits 1
-            foreach other [lindex $result $i] {
-                lassign [dict get $spans $other] o0 o1
-                if {$x0 - 1 < $o1 + 1 && $o0 - 1 < $x1 + 1} {
-                    set fits 0
-                }
-            }
-            if {$fits} {
-                lset result $i [concat [lindex $result $i] [list $net]]
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} {
-            lappend result [list $net]
-        }
-    }
-    return $result
-}
-
-# A row drawn with draw_row at x y (nm), its devices as for row_nets.
-proc device_row {x y type devices {options {}}} {
-    lassign [row_nets $type $devices] width gates strips
-    lassign $width w l
-    set nf [llength $gates]
-    set top [levels $strips [lmap j [lseq 0 $nf] {expr {$j * 2}}]]
-    set bottom [lmap net [lsort -unique $gates] {list $net}]
-    if {[dict exists $options separate]} {
-        set nets [lsort -unique $strips]
-        set supplies [lsearch -all -inline -regexp $nets {^(VSS|VIN)$}]
-        set top [lmap net [concat [lsearch -all -inline -not -regexp $nets {^(VSS|VIN)$}] $supplies] {list $net}]
-        dict unset options separate
-    }
-    set tied {}
-    foreach net $gates {
-        if {$net in $strips} {
-            lappend tied $net
-        }
-    }
-    dict set options tied $tied
-    if {![dict exists $options top_clear]} {
-        dict set options top_clear 150
-    }
-    set row [shiprim::draw_row $type $x $y [shiprim::nm $w] [shiprim::nm $l] 0 \
-        $gates $strips $top $bottom {} 0 {} $options]
-    return [shiprim::row_result $row {} {}]
-}
-
-proc lseq {from to} {
-    set values {}
-    for {set i $from} {$i <= $to} {incr i} {
-        lappend values $i
-    }
-    return $values
+    lappend columns [list $name $input $output {*}$shapes]
 }
 
 # WIRING
-# Metal2 rails come from the rows. Jumpers are vertical Metal3, bars are
-# horizontal Metal4. A jumper gets a Via2 where it crosses a rail of its
-# own net and a Via3 where it crosses a bar of its own net, so bars are
-# drawn before the jumpers that land on them.
+# Metal2 rails come from the primitives. Jumpers are vertical Metal3,
+# bars are Metal4 in either direction. A jumper gets a Via2 where it
+# crosses a rail of its own net and a Via3 where it crosses a bar of its
+# own net, so bars are drawn before the jumpers that land on them.
 namespace eval wiring {
     variable rails {}
     variable bars {}
@@ -218,11 +118,18 @@ proc wiring::cut {via x0 y0 x1 y1} {
     shiprim::fill $via [expr {$x0 + $c}] [expr {$y0 + $c}] [expr {$x1 - $c}] [expr {$y1 - $c}]
 }
 
+# A Metal4 bar from x0 y0 to x1 y1, one of which must match.
 proc wiring::bar {net x0 y0 x1 y1} {
     variable bars
     variable width
     set h [expr {$width / 2}]
-    set r [list [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]]
+    if {$y0 == $y1} {
+        set r [list [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]]
+    } elseif {$x0 == $x1} {
+        set r [list [expr {$x0 - $h}] [expr {min($y0, $y1) - $h}] [expr {$x0 + $h}] [expr {max($y0, $y1) + $h}]]
+    } else {
+        error "wiring: bar of $net is neither horizontal nor vertical"
+    }
     shiprim::fill metal4 {*}$r
     dict lappend bars $net $r
 }
@@ -239,7 +146,6 @@ proc wiring::jumper {net x y0 y1} {
     set space [shiprim::rule_nm M3_b]
     shiprim::fill metal3 $jx0 $jy0 $jx1 $jy1
     set landed 0
-    set spans {}
     dict for {other pieces} $rails {
         foreach piece $pieces {
             lassign $piece layer r
@@ -248,24 +154,17 @@ proc wiring::jumper {net x y0 y1} {
                     && $ry0 < $jy1 + $space && $ry1 > $jy0 - $space} {
                 error "wiring: jumper of $net at $x comes within [expr {$space / 1000.0}] um of Metal3 of $other"
             }
+            if {$layer eq "metal3" && $other eq $net && $rx0 < $jx1 && $rx1 > $jx0 && $ry0 < $jy1 && $ry1 > $jy0} {
+                incr landed
+            } elseif {$layer eq "metal3" && $other eq $net && $rx0 < $jx1 + $space && $rx1 > $jx0 - $space
+                    && $ry0 < $jy1 + $space && $ry1 > $jy0 - $space} {
+                error "wiring: jumper of $net at $x leaves a notch under [expr {$space / 1000.0}] um to its own Metal3"
+            }
             if {$other eq $net && $layer eq "metal2" && $rx0 <= $jx0 && $rx1 >= $jx1 && $ry0 >= $jy0 && $ry1 <= $jy1} {
-                lappend spans [list $ry0 $ry1]
+                cut via2 $jx0 $ry0 $jx1 $ry1
                 incr landed
             }
         }
-    }
-    # Pieces that overlap or abut take one cut, which keeps V2.b.
-    set merged {}
-    foreach span [lsort -integer -index 0 $spans] {
-        lassign $span s0 s1
-        if {[llength $merged] && $s0 <= [lindex $merged end 1]} {
-            lset merged end 1 [expr {max([lindex $merged end 1], $s1)}]
-        } else {
-            lappend merged $span
-        }
-    }
-    foreach span $merged {
-        cut via2 $jx0 [lindex $span 0] $jx1 [lindex $span 1]
     }
     if {[dict exists $bars $net]} {
         foreach r [dict get $bars $net] {
@@ -282,7 +181,8 @@ proc wiring::jumper {net x y0 y1} {
     dict lappend rails $net [list metal3 [list $jx0 $jy0 $jx1 $jy1]]
 }
 
-# A Metal2 piece that extends a rail at one level.
+# A Metal2 piece that joins or extends rails at one level. Ends that meet
+# already need none.
 proc wiring::rail {net x0 y x1} {
     variable rails
     if {$x0 == $x1} {
@@ -298,264 +198,61 @@ proc wiring::box {result} {
     to_nm [dict get $result bbox]
 }
 
-# ROUTING
-# Each net gets one jumper that lands on all its rails, each rail extended
-# along its level to reach it, at the place that needs the least Metal2.
-# Where no such place is free, the rails split into a left and a right
-# group, each with a jumper, and a bar joins the two.
-namespace eval route {
-    variable step 50
-    variable reach 4000
+# One of a placed group's pieces of a net on a layer, in nm, counted from
+# the lowest (axis 1) or the leftmost (axis 0).
+proc wiring::piece {result net layer axis index} {
+    set pieces [lsearch -all -inline -index 0 [dict get $result terminals $net] $layer]
+    to_nm [lindex [lsort -real -index [list 1 $axis] $pieces] $index 1]
 }
 
-# Whether rect keeps the spacing to the metal of other nets, and to that
-# of its own net unless it overlaps it, which would leave a notch.
-proc route::clear_of {layer net rect {space 210}} {
-    lassign $rect x0 y0 x1 y1
-    foreach {other pieces} $::wiring::rails {
-        foreach piece $pieces {
-            lassign $piece l r
-            if {$l ne $layer} {
-                continue
-            }
-            lassign $r rx0 ry0 rx1 ry1
-            if {$rx0 < $x1 + $space && $rx1 > $x0 - $space && $ry0 < $y1 + $space && $ry1 > $y0 - $space} {
-                if {$other ne $net || !($rx0 <= $x1 && $rx1 >= $x0 && $ry0 <= $y1 && $ry1 >= $y0)} {
-                    return 0
-                }
-            }
-        }
-    }
-    return 1
+# WIRING HELPERS
+# The y of the centre of a net's rail, by level from the lowest.
+proc rail_y {result net {index 0}} {
+    lassign [wiring::piece $result $net metal2 1 $index] x0 y0 x1 y1
+    return [expr {($y0 + $y1) / 2}]
 }
 
-proc route::bar_clear {net rect} {
-    lassign $rect x0 y0 x1 y1
-    foreach {other pieces} $::wiring::bars {
-        if {$other eq $net} {
-            continue
-        }
-        foreach r $pieces {
-            lassign $r rx0 ry0 rx1 ry1
-            if {$rx0 < $x1 + 210 && $rx1 > $x0 - 210 && $ry0 < $y1 + 210 && $ry1 > $y0 - 210} {
-                return 0
-            }
-        }
-    }
-    return 1
+proc top_rail_y {result net} {
+    return [rail_y $result $net end]
 }
 
-# The Metal2 a jumper at x needs to reach each rail, as {cost extensions},
-# or nothing where that is not free.
-proc route::reach {net x pieces ys} {
-    set cost 0
-    set extensions {}
-    foreach piece $pieces {
-        lassign $piece x0 y0 x1 y1
-        set y [expr {($y0 + $y1) / 2}]
-        if {$x - 150 >= $x0 && $x + 150 <= $x1} {
-            continue
-        }
-        set e0 [expr {min($x - 150, $x0)}]
-        set e1 [expr {max($x + 150, $x1)}]
-        if {![clear_of metal2 $net [list $e0 $y0 $e1 $y1]]} {
-            return {}
-        }
-        foreach other $extensions {
-            lassign $other o0 oy o1
-            if {$o0 < $e1 + 210 && $o1 > $e0 - 210 && abs($oy - $y) < 510 && abs($oy - $y) > 300} {
-                return {}
-            }
-        }
-        incr cost [expr {($e1 - $e0) - ($x1 - $x0)}]
-        lappend extensions [list $e0 $y $e1]
-    }
-    set ylo [tcl::mathfunc::min {*}$ys {*}[lmap p $pieces {lindex $p 1}]]
-    set yhi [tcl::mathfunc::max {*}$ys {*}[lmap p $pieces {lindex $p 3}]]
-    # A jumper between rails at one level keeps the M3.d area.
-    if {$yhi - $ylo < 500} {
-        set ylo [expr {($ylo + $yhi) / 2 - 250}]
-        set yhi [expr {$ylo + 500}]
-    }
-    if {![clear_of metal3 $net [list [expr {$x - 150}] $ylo [expr {$x + 150}] $yhi]]} {
-        return {}
-    }
-    return [list $cost $extensions $ylo $yhi]
+proc strap_x {result net {index 0}} {
+    lassign [wiring::piece $result $net metal3 0 $index] x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2}]
 }
 
-proc route::pieces_of {net} {
-    set pieces {}
-    foreach piece [dict get $::wiring::rails $net] {
-        lassign $piece layer r
-        if {$layer eq "metal2"} {
-            lappend pieces $r
-        }
-    }
-    return $pieces
+# The x extent of a net's rail, the lowest first.
+proc rail_span {result net {index 0}} {
+    lassign [wiring::piece $result $net metal2 1 $index] x0 y0 x1 y1
+    return [list $x0 $x1]
 }
 
-# The best jumper for pieces (and bar heights ys to reach), as {x cost
-# extensions ylo yhi}, or nothing.
-proc route::best {net pieces ys {mirror ""} {mirror_pieces {}} {axis 0}} {
-    variable step
-    variable reach
-    set xs [concat {*}[lmap p $pieces {list [lindex $p 0] [lindex $p 2]}]]
-    set lo [expr {([tcl::mathfunc::min {*}$xs] - $reach) / $step * $step}]
-    set hi [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
-    set best {}
-    for {set x $lo} {$x <= $hi} {incr x $step} {
-        set found [reach $net $x $pieces $ys]
-        if {$found eq ""} {
-            continue
-        }
-        set cost [lindex $found 0]
-        if {$mirror ne ""} {
-            set mx [expr {2 * $axis - $x}]
-            if {abs($mx - $x) < 510} {
-                continue
-            }
-            set other [reach $mirror $mx $mirror_pieces $ys]
-            if {$other eq ""} {
-                continue
-            }
-            incr cost [lindex $other 0]
-        }
-        if {$best eq "" || $cost < [lindex $best 1]} {
-            set best [list $x $cost {*}[lrange $found 1 end]]
-        }
-    }
-    return $best
+# A jumper that lands on every given y.
+proc join_at {net x args} {
+    set ys [lsort -integer $args]
+    wiring::jumper $net $x [expr {[lindex $ys 0] - 150}] [expr {[lindex $ys end] + 150}]
 }
 
-proc route::apply {net found ys} {
-    lassign $found x cost extensions ylo yhi
-    foreach e $extensions {
-        lassign $e e0 y e1
-        wiring::rail $net $e0 $y $e1
+# Metal2 that joins two rails at one level, from the end of one to the
+# start of the other.
+proc bridge {net left right {index 0}} {
+    set y [rail_y $left $net $index]
+    if {$y != [rail_y $right $net $index]} {
+        error "comparator: rails of $net to bridge lie at different heights"
     }
-    wiring::jumper $net $x $ylo $yhi
-}
-
-proc route::net {net} {
-    set pieces [pieces_of $net]
-    if {[llength $pieces] < 2} {
-        return
-    }
-    set found [best $net $pieces {}]
-    if {$found ne ""} {
-        apply $net $found {}
-        return
-    }
-    if {![catch {split_net $net $pieces}]} {
-        return
-    }
-    chain $net $pieces
-}
-
-# Piece by piece, each joined to the nearest piece already joined.
-proc route::chain {net pieces} {
-    set joined [list [lindex $pieces 0]]
-    set waiting [lrange $pieces 1 end]
-    while {[llength $waiting]} {
-        set options {}
-        foreach piece $waiting {
-            foreach other $joined {
-                set d [expr {abs([lindex $piece 0] - [lindex $other 0]) + abs([lindex $piece 1] - [lindex $other 1])}]
-                lappend options [list $d $piece $other]
-            }
-        }
-        set done 0
-        foreach option [lsort -integer -index 0 $options] {
-            lassign $option d piece other
-            set found [best $net [list $piece $other] {}]
-            if {$found ne ""} {
-                apply $net $found {}
-            } elseif {[catch {split_net $net [list $piece $other]}]} {
-                continue
-            }
-            lappend joined $piece
-            set waiting [lsearch -all -inline -not -exact $waiting $piece]
-            set done 1
-            break
-        }
-        if {!$done} {
-            error "route: no way to join the rails of $net"
-        }
-    }
-}
-
-proc route::pair {a b axis} {
-    set pa [pieces_of $a]
-    set pb [pieces_of $b]
-    set found [best $a $pa {} $b $pb $axis]
-    if {$found eq ""} {
-        net $a
-        net $b
-        return
-    }
-    apply $a $found {}
-    set x [expr {2 * $axis - [lindex $found 0]}]
-    apply $b [list $x 0 {*}[lrange [reach $b $x $pb {}] 1 end]] {}
-}
-
-proc route::split_net {net pieces} {
-    set sorted [lsort -integer -index 0 $pieces]
-    set cuts {}
-    for {set i 1} {$i < [llength $sorted]} {incr i} {
-        set previous [lindex $sorted [expr {$i - 1}]]
-        set centre [expr {([lindex $sorted $i 0] + [lindex $sorted $i 2]) / 2}]
-        lappend cuts [list $i [expr {$centre - ([lindex $previous 0] + [lindex $previous 2]) / 2}]]
-    }
-    set ys [lmap p $pieces {expr {([lindex $p 1] + [lindex $p 3]) / 2}}]
-    set ylo [tcl::mathfunc::min {*}$ys]
-    set yhi [tcl::mathfunc::max {*}$ys]
-    foreach cut [lsort -integer -decreasing -index 1 $cuts] {
-        set cut [lindex $cut 0]
-        set left [lrange $sorted 0 [expr {$cut - 1}]]
-        set right [lrange $sorted $cut end]
-        set best {}
-        for {set y [expr {($ylo - 1500) / 50 * 50}]} {$y <= $yhi + 1500} {incr y 100} {
-            set bar [list [expr {$y - 150}] [expr {$y + 150}]]
-            set a [best $net $left $bar]
-            if {$a eq ""} {
-                continue
-            }
-            set b [best $net $right $bar]
-            if {$b eq ""} {
-                continue
-            }
-            set xa [lindex $a 0]
-            set xb [lindex $b 0]
-            if {![bar_clear $net [list [expr {min($xa, $xb) - 150}] [expr {$y - 150}] [expr {max($xa, $xb) + 150}] [expr {$y + 150}]]]} {
-                continue
-            }
-            set cost [expr {[lindex $a 1] + [lindex $b 1] + abs($xb - $xa) / 4}]
-            if {$best eq "" || $cost < [lindex $best 0]} {
-                set best [list $cost $y $a $b]
-            }
-        }
-        if {$best ne ""} {
-            lassign $best cost y a b
-            wiring::bar $net [lindex $a 0] $y [lindex $b 0] $y
-            set bar [list [expr {$y - 150}] [expr {$y + 150}]]
-            apply $net $a $bar
-            apply $net $b $bar
-            return
-        }
-    }
-    error "route: no way to join the rails of $net"
+    lassign [rail_span $left $net] l0 l1
+    lassign [rail_span $right $net] r0 r1
+    wiring::rail $net $l1 $y $r0
 }
 
 # PLACEMENT
-# A row is drawn once in a scratch cell to learn its size, then placed.
-proc measured {script} {
+# A group is drawn once in a scratch cell to learn its size, then placed.
+proc measured {primitive args} {
     set here [cellname list self]
-    set counted $::drawn
     load comparator_measure -silent
-    set result [uplevel 1 $script]
+    set result [shiprim::$primitive {*}$args]
     load $here -silent
     cellname delete comparator_measure
-    set ::drawn $counted
     return $result
 }
 
@@ -564,82 +261,184 @@ proc extent {result} {
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
+proc measure {primitive args} {
+    extent [measured $primitive {*}$args]
+}
+
+proc place {x y primitive args} {
+    set result [shiprim::$primitive -x [shiprim::um $x] -y [shiprim::um $y] {*}$args]
+    return [wiring::add $result]
+}
+
+proc row_args {group} {
+    set args [list -w [size_of $group w] -l [size_of $group l]]
+    if {[dict exists $::size $group units]} {
+        lappend args -units [size_of $group units]
+    } else {
+        lappend args -nf [size_of $group nf]
+    }
+    return $args
+}
+
 proc on_grid {value} {
     set g [shiprim::grid_nm]
     return [expr {int(round(double($value) / $g)) * $g}]
 }
 
-# A row spec is {type devices options}, or {pair args} for the input
-# pair, drawn at its lower left corner. Every gate net gets a rail across
-# the row, and with the option separate so does every strip net, where
-# crossing nets need one.
-proc draw_spec {x y spec} {
-    lassign $spec type what options
-    dict unset options slot
-    if {$type eq "pair"} {
-        return [shiprim::common_centroid_pair -x [shiprim::um $x] -y [shiprim::um $y] {*}$what]
-    }
-    return [device_row $x $y $type $what $options]
+set row_gap 700
+set ring_width 0.6
+set lane 1000
+set stop_lane 360
+set tail2_lane 2200
+
+proc group_args {group type} {
+    return [concat -type $type [row_args $group]]
 }
 
-set row_gap 300
-set band_gap 300
+# CORE NMOS
+# From the bottom, the tail stack, the input pair, the second-stage inputs
+# and the latch NMOS, all on one centre line. The dp and dn jumpers run at
+# the centre plus or minus one lane. The o1 and o2 jumpers run down from the
+# latch PMOS straps to the logic, and each stop ends one stop lane outside
+# them, so that its jumpers clear them.
+set pair_args [concat [group_args pair nmos] -dummies 1 -gate_a vref -gate_b sense \
+    -drain_a dp -drain_b dn -source tail]
+set second_args [concat [group_args second nmos] -dummies 1 -gate_a dp -gate_b dn \
+    -drain_a o1 -drain_b o2 -source VSS]
+set latch_n_args [concat [group_args latch_n nmos] -dummies 1 -out_p o1 -out_n o2 -common VSS]
+set latch_p_args [concat [group_args latch_p pmos] -dummies 1 -out_p o1 -out_n o2 -common tail2]
+set tail_args [concat [group_args tail nmos] -dummies 0 -gate clock -drain tail -source st1]
+set stop1_args [concat [group_args stop nmos] -dummies 0 -gate ob1 -drain st1 -source st2]
+set stop2_args [concat [group_args stop nmos] -dummies 0 -gate ob2 -drain st2 -source VSS]
+set reset1_args [concat [group_args reset pmos] -dummies 0 -gate clock -drain dp -source VIN]
+set reset2_args [concat [group_args reset pmos] -dummies 0 -gate clock -drain dn -source VIN]
+set tail2a_args [concat [group_args tail2 pmos] -dummies 0 -gate clockb -drain tail2 -source VIN]
 
-# A row whose options give a slot is centred in a slot that wide.
-proc band_sizes {band} {
-    lmap spec $band {
-        lassign [extent [measured [list draw_spec 0 0 $spec]]] w h
-        set slot [expr {[dict exists [lindex $spec 2] slot] ? [dict get [lindex $spec 2] slot] : $w}]
-        list [expr {max($w, $slot)}] $h $w
-    }
+lassign [measure common_centroid_pair {*}$pair_args] pair_w pair_h
+lassign [measure common_centroid_pair {*}$second_args] second_w second_h
+lassign [measure cross_coupled_latch {*}$latch_n_args] latch_n_w latch_n_h
+set latch_p_shape [measured cross_coupled_latch {*}$latch_p_args]
+lassign [extent $latch_p_shape] latch_p_w latch_p_h
+lassign [measure mos {*}$tail_args] tail_w tail_h
+lassign [measure mos {*}$stop1_args] stop_w stop_h
+lassign [measure mos {*}$reset1_args] reset_w reset_h
+lassign [measure mos {*}$tail2a_args] tail2_w tail2_h
+set centre [on_grid [expr {max($pair_w, $latch_p_w) / 2}]]
+proc centred {width {offset 0}} {
+    return [on_grid [expr {$::centre + $offset - $width / 2}]]
 }
 
-# Two bands whose rows line up, each pair of rows in one slot.
-proc align {lower upper} {
-    foreach a [band_sizes $lower] b [band_sizes $upper] {
-        lappend slots [expr {max([lindex $a 0], [lindex $b 0])}]
-    }
-    set result {}
-    foreach band [list $lower $upper] {
-        lappend result [lmap spec $band slot $slots {
-            set options [lindex $spec 2]
-            dict set options slot $slot
-            lreplace [list {*}$spec {}] 2 2 $options
-        }]
-    }
-    return $result
-}
+set latch_p_x [centred $latch_p_w]
+set x_o1 [expr {$latch_p_x + [strap_x $latch_p_shape o1]}]
+set x_o2 [expr {$latch_p_x + [strap_x $latch_p_shape o2]}]
+set y 0
+set stop1_row [place [expr {$x_o1 - $stop_lane - $stop_w}] $y mos {*}$stop1_args]
+set stop2_row [place [expr {$x_o2 + $stop_lane}] $y mos {*}$stop2_args]
+set x_ob1 [on_grid [expr {$x_o1 - $stop_lane - $stop_w / 2}]]
+set x_ob2 [on_grid [expr {$x_o2 + $stop_lane + $stop_w / 2}]]
+# The tail device sits one gap higher than the stops, so that its gate rail
+# can run left over their diffusion to the clock jumper.
+set tail_row [place [centred $tail_w] [expr {$y + $row_gap}] mos {*}$tail_args]
+set row1_top [expr {max($stop_h, $tail_h + $row_gap)}]
+set y [expr {$row1_top + 1600}]
+set pair_row [place [centred $pair_w] $y common_centroid_pair {*}$pair_args]
+set y [expr {$y + $pair_h + $row_gap}]
+set second_row [place [centred $second_w] $y common_centroid_pair {*}$second_args]
+set y [expr {$y + $second_h + $row_gap}]
+set latch_n_row [place [centred $latch_n_w] $y cross_coupled_latch {*}$latch_n_args]
+set nmos_top [expr {$y + $latch_n_h}]
 
-proc band_width {band} {
-    set total [expr {$::row_gap * ([llength $band] - 1)}]
-    foreach size [band_sizes $band] {
-        incr total [lindex $size 0]
-    }
-    return $total
-}
+# CORE PMOS
+# The resets sit right above the ring gap, either side of the centre under
+# the dp and dn jumpers, so that those stay short. The latch PMOS follows,
+# and then one half of the second-stage tail on each side of the centre.
+set y [expr {$nmos_top + 3000}]
+set reset1_row [place [centred $reset_w -$lane] $y mos {*}$reset1_args]
+set reset2_row [place [centred $reset_w $lane] $y mos {*}$reset2_args]
+set y [expr {$y + $reset_h + $row_gap}]
+set latch_p_row [place $latch_p_x $y cross_coupled_latch {*}$latch_p_args]
+set y [expr {$y + $latch_p_h + $row_gap}]
+set tail2a_row [place [centred $tail2_w -$tail2_lane] $y mos {*}$tail2a_args]
+set tail2b_row [place [centred $tail2_w $tail2_lane] $y mos {*}$tail2a_args]
 
-# Bands of rows from the bottom up, each band's rows left to right and
-# centred on x, and lined up at the top, where their supply rails are, so
-# that these meet. Returns the placed rows and the top of the stack.
-proc stack {centre y bands} {
-    set placed {}
-    foreach band $bands {
-        set sizes [band_sizes $band]
-        set total [band_width $band]
-        set height [tcl::mathfunc::max {*}[lmap size $sizes {lindex $size 1}]]
-        set x [on_grid [expr {$centre - $total / 2}]]
-        foreach spec $band size $sizes {
-            lassign $size slot - w
-            set offset [on_grid [expr {($slot - $w) / 2}]]
-            set h [lindex $size 1]
-            lappend placed [wiring::add [draw_spec [expr {$x + $offset}] [expr {$y + $height - $h}] $spec]]
-            incr x [expr {$slot + $::row_gap}]
+# LOGIC
+# Below the tail stack, so that ob1 and ob2 stay short: the NMOS in a band
+# inside the core's p-tap ring, and the PMOS in a band of its own below
+# that. Within a band the devices line up at the top, so that their
+# outermost rails, VIN or VSS, join from column to column. A column's input
+# jumper runs 150 nm from the left end of its rails and its output jumper
+# 660 nm, which both one-finger and two-finger rows hold. The gap above the
+# NMOS band holds the bars to the core, the gap between the bands those of
+# the decision latch.
+set in_offset 150
+set out_offset 660
+set column_gap 450
+set column_x [dict create]
+set column_width [dict create]
+foreach column $columns {
+    lassign $column name input output nmos pmos
+    set n_w 0
+    set n_h 0
+    set p_w 0
+    set p_h 0
+    if {$nmos ne ""} {
+        lassign $nmos wn nfn
+        lassign [measure mos -type nmos -w $wn -l 0.13 -nf $nfn -dummies 0 -gate a -drain b -source c] n_w n_h
+    }
+    if {$pmos ne ""} {
+        lassign $pmos wp nfp
+        lassign [measure mos -type pmos -w $wp -l 0.13 -nf $nfp -dummies 0 -gate a -drain b -source c] p_w p_h
+    }
+    set well [shiprim::rule_nm NW_c]
+    dict set column_width $name [expr {max($n_w, $p_w - 2 * $well)}]
+    dict set column_height $name [list $n_h $p_h]
+}
+# The first column's input jumper continues the o1 jumper of the core.
+set x [expr {$x_o1 - $in_offset}]
+set logic_p_h 0
+set logic_n_h 0
+foreach column $columns {
+    lassign $column name input
+    # The o2 jumper from the core continues as the input jumper of its
+    # buffer, or keeps clear of it.
+    if {$input eq "o2"} {
+        if {$x + $in_offset <= $x_o2} {
+            set x [expr {$x_o2 - $in_offset}]
+        } elseif {$x + $in_offset < $x_o2 + 510} {
+            set x [expr {$x_o2 + 510 - $in_offset}]
         }
-        incr y [expr {$height + $::band_gap}]
     }
-    return [list $placed [expr {$y - $::band_gap}]]
+    dict set column_x $name $x
+    lassign [dict get $column_height $name] n_h p_h
+    set logic_p_h [expr {max($logic_p_h, $p_h)}]
+    set logic_n_h [expr {max($logic_n_h, $n_h)}]
+    incr x [expr {[dict get $column_width $name] + $column_gap}]
+}
+set logic_n_top -3900
+set logic_n_bottom [expr {$logic_n_top - $logic_n_h}]
+set logic_p_top [expr {$logic_n_bottom - 3300}]
+set column_row [dict create]
+foreach column $columns {
+    lassign $column name input output nmos pmos
+    lassign [dict get $column_height $name] n_h p_h
+    set x [dict get $column_x $name]
+    set well [shiprim::rule_nm NW_c]
+    set n {}
+    set p {}
+    if {$nmos ne ""} {
+        lassign $nmos wn nfn
+        set n [place $x [expr {$logic_n_top - $n_h}] mos -type nmos -w $wn -l 0.13 -nf $nfn \
+            -dummies 0 -gate $input -drain $output -source VSS]
+    }
+    if {$pmos ne ""} {
+        lassign $pmos wp nfp
+        set p [place [expr {$x - $well}] [expr {$logic_p_top - $p_h}] mos -type pmos -w $wp -l 0.13 -nf $nfp \
+            -dummies 0 -gate $input -drain $output -source VIN]
+    }
+    dict set column_row $name [list $n $p]
 }
 
+# RINGS
 proc union {results} {
     set box {}
     foreach result $results {
@@ -654,256 +453,232 @@ proc union {results} {
     return $box
 }
 
-lassign [fingers Mreference Msense] pair_w pair_ng pair_l
-set pair_args [list -type nmos -w [expr {$pair_w / 2}] -l $pair_l -units $pair_ng -dummies 1 \
-    -gate_a [lindex [device Mreference nets] 1] -gate_b [lindex [device Msense nets] 1] \
-    -drain_a dp -drain_b dn -source tail]
-dict set drawn Mreference $pair_ng
-dict set drawn Msense $pair_ng
-
-# BANDS
-# The dn side is the mirror image of the dp side, device for device. The
-# capacitor banks take eight fingers to a row.
-set bank_dp {}
-set bank_dn {}
-foreach band {{{5 8}} {{5 8}} {{5 8}} {{5 8}} {{4 8}} {{4 8}} {{fixed 1} {3 8}} {{0 1} {1 2} {2 4}}} {
-    set dp_band {}
-    set dn_band {}
-    foreach segment $band {
-        lassign $segment bit count
-        lappend dp_band [list nmos [list [list Mcapdp$bit s $count]]]
-        set dn_band [linsert $dn_band 0 [list nmos [list [list Mcapdn$bit s $count]]]]
+set logic_n_rows {}
+set logic_p_rows {}
+foreach name [dict keys $column_row] {
+    lassign [dict get $column_row $name] n p
+    if {$n ne ""} {
+        lappend logic_n_rows $n
     }
-    lappend bank_dp $dp_band
-    lappend bank_dn $dn_band
+    if {$p ne ""} {
+        lappend logic_p_rows $p
+    }
 }
-set switches_dp {
-    {{nmos {{Mswitchdpfixed d} {Mswitchdp0 s}} {separate 1}} {nmos {{Mswitchdp1 d}} {separate 1}} {nmos {{Mswitchdp2 d}} {separate 1}}}
-    {{nmos {{Mswitchdp3 d} {Mswitchdp4 s} {Mswitchdp5 s}} {separate 1}}}
-}
-set switches_dn {
-    {{nmos {{Mswitchdn2 s}} {separate 1}} {nmos {{Mswitchdn1 s}} {separate 1}} {nmos {{Mswitchdn0 d} {Mswitchdnfixed s}} {separate 1}}}
-    {{nmos {{Mswitchdn5 s} {Mswitchdn4 s} {Mswitchdn3 s}} {separate 1}}}
-}
-# Each trim inverter pair gets a slot wide enough for the jumpers of its
-# four nets.
-set inverters_n {
-    {{nmos {{Minvertern0 d} {Minvertern1 s}} {separate 1 slot 1800}} {nmos {{Minvertern2 d} {Minvertern3 s}} {separate 1 slot 1800}} {nmos {{Minvertern4 d} {Minvertern5 s}} {separate 1 slot 1800}}}
-}
-set inverters_p {
-    {{pmos {{Minverterp0 d} {Minverterp1 s}} {separate 1 slot 1800}} {pmos {{Minverterp2 d} {Minverterp3 s}} {separate 1 slot 1800}} {pmos {{Minverterp4 d} {Minverterp5 s}} {separate 1 slot 1800}}}
-}
-set logic_n {
-    {{nmos {{Mset d} {Mclear s}} {separate 1}}}
-    {{nmos {{Mholdn1 d} {Mholdn2 s}} {separate 1}} {nmos {{Mcalibraten d}} {separate 1}}}
-}
-set core_n [list \
-    {{nmos {{Mtail s}} {separate 1}}} \
-    [list [list pair $pair_args]] \
-    {{nmos {{Mlatchn1 s}} {separate 1}}} \
-    {{nmos {{Mlatchn2 s}} {separate 1}}} \
-    {{nmos {{Mbuffer1n d} {Mbuffer2n s}} {separate 1}}}]
-set core_p {
-    {{pmos {{Mlatchp1 d} {Mlatchp2 s}} {separate 1}}}
-    {{pmos {{Mbuffer1p d} {Mbuffer2p s}} {separate 1}}}
-    {{pmos {{Mreseto1 d} {Mreseto2 s}} {separate 1}}}
-    {{pmos {{Mresetdp d} {Mresetdn s}} {separate 1}}}
-}
-set logic_p {
-    {{pmos {{Msample s} {Mcalibrate d} {Mpass s} {Mpassoff d}} {separate 1}}}
-    {{pmos {{Mcalibratep d} {Mholdp2 s}} {separate 1}} {pmos {{Mholdp1 d}} {separate 1}}}
-}
-
-# COLUMNS
-# The core sits on the centre line, the dp bank left of it and the dn
-# bank right, each one routing channel from the core. The PMOS sit above
-# in a well of their own.
-proc widest {bands} {
-    tcl::mathfunc::max {*}[lmap band $bands {band_width $band}]
-}
-
-lassign [align [lindex $bank_dp 7] [lindex $switches_dp 0]] caps switches
-lset bank_dp 7 $caps
-lset switches_dp 0 $switches
-lassign [align [lindex $bank_dn 7] [lindex $switches_dn 0]] caps switches
-lset bank_dn 7 $caps
-lset switches_dn 0 $switches
-
-set left_bands [concat [lrange $bank_dp 0 5] [lrange $switches_dp 1 1] [lrange $bank_dp 6 7] \
-    [lrange $switches_dp 0 0] $inverters_n]
-set right_bands [concat [lrange $bank_dn 0 5] [lrange $switches_dn 1 1] [lrange $bank_dn 6 7] \
-    [lrange $switches_dn 0 0] $logic_n]
-set core_width [widest [concat $core_n $core_p]]
-set side_width [widest [concat $left_bands $right_bands $inverters_p $logic_p]]
-set channel 500
-set side_centre [on_grid [expr {$core_width / 2 + $channel + $side_width / 2}]]
-
-lassign [stack -$side_centre 0 $left_bands] rows_left
-lassign [stack $side_centre 0 $right_bands] rows_right
-lassign [stack 0 0 $core_n] rows_core
-set nmos_box [union [concat $rows_left $rows_right $rows_core]]
-
-# RINGS
-set ring_width 0.6
+set core_n_box [union [concat [list $stop1_row $stop2_row $tail_row $pair_row $second_row $latch_n_row] $logic_n_rows]]
+# The ring leaves a lane left of the stops for a ground jumper.
+lset core_n_box 0 [expr {[lindex $core_n_box 0] - 700}]
+set core_p_box [union [list $latch_p_row $reset1_row $reset2_row $tail2a_row $tail2b_row]]
+set logic_p_box [union $logic_p_rows]
 set clearance [shiprim::ring_clearance]
-set ring [shiprim::nm $ring_width]
-set pmos_y [expr {[lindex $nmos_box 3] + 2 * $clearance + 2 * $ring + [shiprim::rule_nm NW_e] + 400}]
-lassign [stack -$side_centre $pmos_y $inverters_p] rows_p_left
-lassign [stack $side_centre $pmos_y $logic_p] rows_p_right
-lassign [stack 0 $pmos_y $core_p] rows_p_core
-set pmos_box [union [concat $rows_p_left $rows_p_right $rows_p_core]]
 
-# Both rings take the width of the wider region, with a channel inside
-# each side.
-set left [expr {min([lindex $nmos_box 0], [lindex $pmos_box 0]) - $channel}]
-set right [expr {max([lindex $nmos_box 2], [lindex $pmos_box 2]) + $channel}]
-foreach name {nmos_box pmos_box} {
-    lset $name 0 $left
-    lset $name 2 $right
+# The PMOS rows of each ring share one well that fills its opening.
+foreach box [list $core_p_box $logic_p_box] {
+    lassign $box x0 y0 x1 y1
+    shiprim::fill nwell [expr {$x0 - $clearance}] [expr {$y0 - $clearance}] [expr {$x1 + $clearance}] [expr {$y1 + $clearance}]
+    shiprim::nwell_ring -around [shiprim::rect_um $box] -ring $ring_width -net VIN
 }
-lassign $pmos_box x0 y0 x1 y1
-shiprim::fill nwell [expr {$x0 - $clearance}] [expr {$y0 - $clearance}] [expr {$x1 + $clearance}] [expr {$y1 + $clearance}]
-shiprim::nwell_ring -around [shiprim::rect_um $pmos_box] -ring $ring_width -net VIN
-shiprim::ptap_ring -around [shiprim::rect_um $nmos_box] -ring $ring_width -net VSS
+shiprim::ptap_ring -around [shiprim::rect_um $core_n_box] -ring $ring_width -net VSS
 
-# A via stack from a ring side's Metal1 up to Metal2, centred at the given
-# y on the left or right side.
-proc ring_tap {net box side y} {
+# A via stack on the middle of a ring side, from its Metal1 up to the given
+# metal, centred at the given x (top and bottom sides) or y (left and right).
+proc ring_tap {net box side at {metal metal3}} {
     lassign $box x0 y0 x1 y1
     set c [shiprim::ring_clearance]
+    set r [shiprim::nm $::ring_width]
     set m 20
-    set size [expr {$::ring - 2 * $m}]
-    set sx [expr {$side eq "left" ? $x0 - $c - $::ring + $m : $x1 + $c + $m}]
-    set sy [expr {$y - $size / 2}]
+    set size [expr {$r - 2 * $m}]
+    switch $side {
+        bottom {set sx [expr {$at - $size / 2}]; set sy [expr {$y0 - $c - $r + $m}]}
+        top {set sx [expr {$at - $size / 2}]; set sy [expr {$y1 + $c + $m}]}
+        left {set sx [expr {$x0 - $c - $r + $m}]; set sy [expr {$at - $size / 2}]}
+        right {set sx [expr {$x1 + $c + $m}]; set sy [expr {$at - $size / 2}]}
+    }
     wiring::add [shiprim::via_stack -x [shiprim::um $sx] -y [shiprim::um $sy] \
-        -width [shiprim::um $size] -height [shiprim::um $size] -from metal1 -to metal2 -net $net]
+        -width [shiprim::um $size] -height [shiprim::um $size] -from metal1 -to $metal -net $net]
+    return [list [expr {$sx + $size / 2}] [expr {$sy + $size / 2}]]
 }
 
-# SUPPLIES
-# Each supply rail runs along its level to the nearer ring side where
-# nothing is in the way, or else drops a Metal5 strap to the ring side
-# at end, or takes a jumper to a rail that is fed.
-set straps {}
-
-proc strap {net piece box end} {
-    lassign $piece x0 y0 x1 y1
-    lassign $box bx0 by0 bx1 by1
-    set c [shiprim::ring_clearance]
-    set y [expr {($y0 + $y1) / 2}]
-    set ring_y [expr {$end eq "bottom" ? $by0 - $c - $::ring / 2 : $by1 + $c + $::ring / 2}]
-    for {set x [expr {($x0 + 150 + 49) / 50 * 50}]} {$x + 150 <= $x1} {incr x 50} {
-        set cut [list [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$y + 150}]]
-        set pad [list [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]]
-        set line [list [expr {$x - 150}] [expr {min($y, $ring_y) - 300}] [expr {$x + 150}] [expr {max($y, $ring_y) + 300}]]
-        if {![route::clear_of metal3 $net $pad] || ![route::bar_clear $net $pad]} {
-            continue
-        }
-        set free 1
-        foreach other $::straps {
-            lassign $other sx0 sy0 sx1 sy1
-            if {$sx0 < [lindex $line 2] + 210 && $sx1 > [lindex $line 0] - 210 && $sy0 < [lindex $line 3] + 210 && $sy1 > [lindex $line 1] - 210} {
-                set free 0
+# WIRING
+set y_st1 [expr {$row1_top + 450}]
+set y_st2 [expr {$row1_top + 1100}]
+set bar_y [dict create]
+foreach net {clockb clock o1 o2 ob1 ob2} k {0 1 2 3 4 5} {
+    dict set bar_y $net [expr {$logic_n_top + 300 + 600 * $k}]
+}
+foreach net {decision decisionb clear} k {0 1 2} {
+    dict set bar_y $net [expr {$logic_p_top + 750 + 600 * $k}]
+}
+set x_dp [expr {$centre - $lane}]
+set x_dn [expr {$centre + $lane}]
+# A stop's jumper runs below its row only, so it may move onto a logic
+# jumper of its own net that would otherwise leave a notch beside it.
+foreach net {ob1 ob2} row [list $stop1_row $stop2_row] {
+    lassign [rail_span $row $net] r0 r1
+    foreach column $columns {
+        lassign $column name input output
+        set x [dict get $column_x $name]
+        foreach {track_net track_x} [list $input [expr {$x + $in_offset}] $output [expr {$x + $out_offset}]] {
+            set apart [expr {abs($track_x - [set x_$net])}]
+            if {$track_net eq $net && $apart > 0 && $apart < 510 && $track_x - 150 >= $r0 && $track_x + 150 <= $r1} {
+                set x_$net $track_x
             }
         }
-        if {!$free} {
-            continue
-        }
-        foreach {via metal} {via2 metal3 via3 metal4 via4 {}} {
-            wiring::cut $via {*}$cut
-            if {$metal ne ""} {
-                shiprim::fill $metal {*}$pad
-            }
-        }
-        dict lappend ::wiring::rails $net [list metal3 $pad]
-        dict lappend ::wiring::bars $net $pad
-        set size [expr {$::ring - 40}]
-        shiprim::via_stack -x [shiprim::um [expr {$x - $size / 2}]] -y [shiprim::um [expr {$ring_y - $size / 2}]] \
-            -width [shiprim::um $size] -height [shiprim::um $size] -from metal1 -to metal5
-        set line [list [expr {$x - 150}] [expr {min($y, $ring_y) - 150}] [expr {$x + 150}] [expr {max($y, $ring_y) + 150}]]
-        shiprim::fill metal5 {*}$line
-        lappend ::straps $line
-        return 1
     }
-    return 0
 }
+set x_clock [expr {min([lindex $core_n_box 0], [lindex $core_p_box 0], [lindex $logic_p_box 0]) - 2000}]
+set x_clockb [expr {max([lindex $core_n_box 2], [lindex $core_p_box 2], [lindex $logic_p_box 2]) + 2000}]
+set x_vin [expr {$x_clockb + 700}]
+lassign [rail_span $tail_row clock] tail_x0 tail_x1
+lassign [rail_span $tail2a_row clockb] - tail2a_x1
+lassign [rail_span $tail2b_row clockb] tail2b_x0 tail2b_x1
 
-proc feed {net box end} {
-    set waiting {}
-    set fed {}
-    lassign $box bx0 by0 bx1 by1
-    set c [shiprim::ring_clearance]
-    foreach piece [route::pieces_of $net] {
-        lassign $piece x0 y0 x1 y1
-        set y [expr {($y0 + $y1) / 2}]
-        set done 0
-        set sides [expr {$y0 > $by0 && $y1 < $by1 ? {left right} : {}}]
-        foreach side [expr {$x0 - $bx0 < $bx1 - $x1 ? $sides : [lreverse $sides]}] {
-            set edge [expr {$side eq "left" ? $bx0 - $c - $::ring / 2 : $bx1 + $c + $::ring / 2}]
-            set e0 [expr {$side eq "left" ? $edge : $x1}]
-            set e1 [expr {$side eq "left" ? $x0 : $edge}]
-            set pad [list [expr {$edge - 300}] [expr {$y - 300}] [expr {$edge + 300}] [expr {$y + 300}]]
-            if {[route::clear_of metal2 $net [list $e0 [expr {$y - 150}] $e1 [expr {$y + 150}]]]
-                    && [route::clear_of metal2 $net $pad]} {
-                ring_tap $net $box $side $y
-                wiring::rail $net $e0 $y $e1
-                lappend fed $piece
-                set done 1
-                break
-            }
-        }
-        if {!$done && [strap $net $piece $box $end]} {
-            lappend fed $piece
-            set done 1
-        }
-        if {!$done} {
-            lappend waiting $piece
+# rail extensions and bridges
+wiring::rail clock [expr {$x_clock - 150}] [rail_y $tail_row clock] $tail_x0
+bridge clock $reset1_row $reset2_row
+wiring::rail clock [expr {$x_clock - 150}] [rail_y $reset1_row clock] [lindex [rail_span $reset1_row clock] 0]
+wiring::rail o1 [expr {$x_o1 - 150}] [rail_y $second_row o1] [lindex [rail_span $second_row o1] 0]
+wiring::rail o2 [lindex [rail_span $second_row o2] 1] [rail_y $second_row o2] [expr {$x_o2 + 150}]
+wiring::rail o1 [expr {$x_o1 - 150}] [rail_y $latch_n_row o1] [lindex [rail_span $latch_n_row o1] 0]
+wiring::rail o2 [lindex [rail_span $latch_n_row o2] 1] [rail_y $latch_n_row o2] [expr {$x_o2 + 150}]
+bridge VIN $reset1_row $reset2_row
+bridge clockb $tail2a_row $tail2b_row
+wiring::rail clockb $tail2b_x1 [rail_y $tail2b_row clockb] [expr {$x_clockb + 150}]
+set names [dict keys $column_row]
+foreach band {0 1} {
+    set band_rows {}
+    foreach name $names {
+        set row [lindex [dict get $column_row $name] $band]
+        if {$row ne ""} {
+            lappend band_rows $row
         }
     }
-    foreach piece $waiting {
-        lassign $piece px0 py0
-        set near [lsort -integer -index 0 [lmap other $fed {
-            list [expr {abs([lindex $other 1] - $py0) + abs([lindex $other 0] - $px0)}] $other
-        }]]
-        set joined 0
-        foreach item $near {
-            set pair [list $piece [lindex $item 1]]
-            set found [route::best $net $pair {}]
-            if {$found ne ""} {
-                route::apply $net $found {}
-            } elseif {[catch {route::split_net $net $pair}]} {
-                continue
+    foreach a [lrange $band_rows 0 end-1] b [lrange $band_rows 1 end] {
+        foreach net [dict keys [dict get $a terminals]] {
+            if {[dict exists $b terminals $net] && [rail_y $a $net] == [rail_y $b $net]} {
+                bridge $net $a $b
             }
-            lappend fed $piece
-            set joined 1
-            break
-        }
-        if {!$joined} {
-            error "comparator: no way to feed the $net rail at [lrange $piece 0 1]"
         }
     }
 }
 
-# SIGNALS
-# The mirrored nets first, fastest first, so that they take the shortest
-# ways, then the rest.
-foreach {a b} {dp dn o1 o2 ob1 ob2 trimdp5 trimdn5 trimdp4 trimdn4 trimdp3 trimdn3
-        trimdp2 trimdn2 trimdp1 trimdn1 trimdp0 trimdn0 trimdpfixed trimdnfixed} {
-    route::pair $a $b 0
-}
-foreach net [lsort [dict keys $wiring::rails]] {
-    if {$net ni {VSS VIN} && ![llength [lsearch -all -index 0 [dict get $wiring::rails $net] metal3]]} {
-        route::net $net
+# supplies to the ring sides
+proc side_feed {net row box side} {
+    set y [top_rail_y $row $net]
+    lassign [ring_tap $net $box $side $y metal2] x
+    lassign [rail_span $row $net] x0 x1
+    if {$side eq "left"} {
+        wiring::rail $net $x $y $x0
+    } else {
+        wiring::rail $net $x1 $y $x
     }
 }
-feed VSS $nmos_box bottom
-feed VIN $pmos_box top
+side_feed VIN $tail2a_row $core_p_box left
+side_feed VIN $tail2b_row $core_p_box right
+side_feed VIN $reset1_row $core_p_box left
+side_feed VIN $reset2_row $core_p_box right
+side_feed VSS $stop2_row $core_n_box right
+set first [dict get $column_row [lindex $names 0]]
+set last [dict get $column_row [lindex $names end]]
+side_feed VIN [lindex $first 1] $logic_p_box left
+side_feed VIN [lindex $last 1] $logic_p_box right
+side_feed VSS [lindex $first 0] $core_n_box left
+side_feed VSS [lindex $last 0] $core_n_box right
 
-# Every device of the schematic is drawn, with all its fingers.
-dict for {name values} $devices {
-    if {![dict exists $drawn $name]} {
-        error "comparator: the layout draws no $name"
+# The two n-well rings share no well, so a Metal3 jumper outside the rings
+# joins their right sides.
+foreach box [list $logic_p_box $core_p_box] {
+    set y [on_grid [expr {([lindex $box 1] + [lindex $box 3]) / 2}]]
+    lassign [ring_tap VIN $box right $y metal2] x
+    wiring::rail VIN $x $y [expr {$x_vin + 150}]
+    lappend supply_y $y
+}
+join_at VIN $x_vin {*}$supply_y
+
+# bars
+set bar_x [dict create \
+    ob1 [list $x_ob1] ob2 [list $x_ob2] o1 [list $x_o1] o2 [list $x_o2] clock [list $x_clock] \
+    clockb [list $x_clockb]]
+foreach column $columns {
+    lassign $column name input output
+    set x [dict get $column_x $name]
+    dict lappend bar_x $input [expr {$x + $in_offset}]
+    dict lappend bar_x $output [expr {$x + $out_offset}]
+}
+# A net whose jumpers all share one x needs no bar.
+dict for {net xs} $bar_x {
+    set xs [lsort -integer $xs]
+    set y [dict get $bar_y $net]
+    if {[lindex $xs 0] != [lindex $xs end]} {
+        wiring::bar $net [lindex $xs 0] $y [lindex $xs end] $y
     }
-    if {[dict get $drawn $name] != [dict get $values ng]} {
-        error "comparator: the layout draws [dict get $drawn $name] fingers of $name, the schematic [dict get $values ng]"
+}
+set x_tail [expr {$tail_x0 + 150}]
+set x_st1_tail [expr {$tail_x1 - 150}]
+lassign [rail_span $stop1_row st1] stop1_x0 stop1_x1
+lassign [rail_span $stop2_row st2] stop2_x0 stop2_x1
+set x_st1_stop [expr {$stop1_x0 + 150}]
+set x_st2_stop1 [expr {$stop1_x1 - 150}]
+set x_st2_stop2 [expr {$stop2_x0 + 150}]
+wiring::bar st1 $x_st1_tail $y_st1 $x_st1_stop $y_st1
+wiring::bar st2 $x_st2_stop1 $y_st2 $x_st2_stop2 $y_st2
+lassign [ring_tap VSS $core_n_box top $centre] - tap_vss_top
+
+# jumpers of the tail stack
+join_at tail $x_tail [rail_y $tail_row tail] [rail_y $pair_row tail]
+join_at st1 $x_st1_tail [rail_y $tail_row st1] $y_st1
+join_at st1 $x_st1_stop [rail_y $stop1_row st1] $y_st1
+join_at st2 $x_st2_stop1 [rail_y $stop1_row st2] $y_st2
+join_at st2 $x_st2_stop2 [rail_y $stop2_row st2] $y_st2
+
+# jumpers of the core
+set y_pair_drain [rail_y $pair_row dp]
+set y_reset_drain [rail_y $reset1_row dp]
+join_at dp $x_dp $y_pair_drain [rail_y $second_row dp] $y_reset_drain
+join_at dn $x_dn $y_pair_drain [rail_y $pair_row dn] [rail_y $second_row dn] $y_reset_drain
+set y_latch_top [top_rail_y $latch_p_row tail2]
+join_at o1 $x_o1 [dict get $bar_y o1] $y_latch_top
+join_at o2 $x_o2 [dict get $bar_y o1] $y_latch_top
+join_at VSS $centre [top_rail_y $second_row VSS] [rail_y $latch_n_row VSS]
+join_at VSS $centre [top_rail_y $latch_n_row VSS] $tap_vss_top
+join_at ob1 $x_ob1 [rail_y $stop1_row ob1] [dict get $bar_y ob1]
+join_at ob2 $x_ob2 [rail_y $stop2_row ob2] [dict get $bar_y ob2]
+join_at clock $x_clock [rail_y $tail_row clock] [rail_y $reset1_row clock] [dict get $bar_y clock]
+foreach row [list $tail2a_row $tail2b_row] x [list [expr {$tail2a_x1 - 500}] [expr {$tail2b_x0 + 500}]] {
+    join_at tail2 $x [top_rail_y $latch_p_row tail2] [rail_y $row tail2]
+}
+join_at clockb $x_clockb [rail_y $tail2b_row clockb] [dict get $bar_y clockb]
+
+# ground straps
+# Through the ring alone, the stops and the logic would sit about 90 Ohm
+# from the second stage's ground, which degenerates the first stage and
+# slows the buffers. A jumper inside each side of the ring joins them to
+# the ground rails of the second stage and the latch NMOS, which are
+# extended to it.
+set x_ground_left [expr {[lindex $core_n_box 0] + 150}]
+set x_ground_right [expr {[lindex [wiring::box $stop2_row] 2] + 150 + [shiprim::rule_nm M3_b]}]
+set ground_ys {}
+foreach row [list $second_row $latch_n_row] {
+    foreach piece [lsearch -all -inline -index 0 [dict get $row terminals VSS] metal2] {
+        lassign [wiring::to_nm [lindex $piece 1]] r0 ry0 r1 ry1
+        set y [expr {($ry0 + $ry1) / 2}]
+        wiring::rail VSS [expr {$x_ground_left - 150}] $y $r0
+        wiring::rail VSS $r1 $y [expr {$x_ground_right + 150}]
+        lappend ground_ys $y
+    }
+}
+join_at VSS $x_ground_left [top_rail_y [lindex [dict get $column_row [lindex $names 0]] 0] VSS] {*}$ground_ys
+join_at VSS $x_ground_right [top_rail_y $stop2_row VSS] {*}$ground_ys
+
+# jumpers of the logic
+foreach column $columns {
+    lassign $column name input output
+    set x [dict get $column_x $name]
+    set rows [lsearch -all -inline -not [dict get $column_row $name] {}]
+    foreach net [list $input $output] offset [list $in_offset $out_offset] {
+        set ys [list [dict get $bar_y $net]]
+        foreach row $rows {
+            lappend ys [rail_y $row $net]
+        }
+        join_at $net [expr {$x + $offset}] {*}$ys
     }
 }

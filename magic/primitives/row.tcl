@@ -11,31 +11,23 @@ proc shiprim::row_least_width {} {
     return [expr {[rule_nm Cnt_a] + 2 * [rule_nm Cnt_c]}]
 }
 
-# Geometry of a row with the diffusion's lower left corner at 0 0. A
-# finger narrower than a contact needs gets a wider pad of diffusion
-# around each contact, which keeps Gat.d to the gates, so its contacts
-# sit further from them.
+# Geometry of a row with the diffusion's lower left corner at 0 0.
 proc shiprim::row_geometry {w l count} {
-    set gap [rule_nm Cnt_f]
-    if {$w < [row_least_width]} {
-        set gap [expr {max($gap, [rule_nm Gat_d] + [rule_nm Cnt_c])}]
-    }
-    set sd [expr {2 * $gap + [rule_nm Cnt_a]}]
-    set end [expr {$gap + [rule_nm Cnt_a] + [rule_nm Cnt_c]}]
+    set sd [expr {2 * [rule_nm Cnt_f] + [rule_nm Cnt_a]}]
+    set end [expr {[rule_nm Cnt_f] + [rule_nm Cnt_a] + [rule_nm Cnt_c]}]
     set pitch [expr {$l + $sd}]
     set gates {}
     for {set i 0} {$i < $count} {incr i} {
         lappend gates [expr {$end + $i * $pitch}]
     }
     set centres {}
-    lappend centres [expr {$end - $gap - [rule_nm Cnt_a] / 2}]
+    lappend centres [expr {$end - [rule_nm Cnt_f] - [rule_nm Cnt_a] / 2}]
     for {set j 1} {$j < $count} {incr j} {
         lappend centres [expr {$end + $j * $pitch - $sd / 2}]
     }
     set length [expr {2 * $end + $count * $l + ($count - 1) * $sd}]
-    lappend centres [expr {$length - $end + $gap + [rule_nm Cnt_a] / 2}]
-    set reach [expr {max($w, [row_least_width])}]
-    return [dict create pitch $pitch gates $gates centres $centres length $length end $end reach $reach]
+    lappend centres [expr {$length - $end + [rule_nm Cnt_f] + [rule_nm Cnt_a] / 2}]
+    return [dict create pitch $pitch gates $gates centres $centres length $length end $end]
 }
 
 # Half the width of a Metal1 strip or drop, which holds a Via1 with its
@@ -82,10 +74,7 @@ proc shiprim::rail_vias {rails sides net x dx dy} {
 #
 # Dummy fingers at each end have their gate and both strips tied to the net
 # of the strip they flank, so they are shorted devices that LVS drops.
-#
-# options may give top_clear, the space from the diffusion to the first
-# top rail, and tied, nets with rails on both sides that the caller joins.
-proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {straps {}} {joined 0} {through {}} {options {}}} {
+proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {straps {}} {joined 0} {through {}}} {
     variable row_rail_height
     variable row_rail_space
     variable row_top_clear
@@ -98,19 +87,6 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
     }
     set count [expr {$nf + 2 * $dummies}]
     set g [row_geometry $w $l $count]
-    set reach [dict get $g reach]
-    set narrow [expr {$reach > $w}]
-    if {$narrow && $dummies} {
-        error "shiprim: internal error, a row of narrow fingers takes no dummies"
-    }
-    set top_clear $row_top_clear
-    if {[dict exists $options top_clear]} {
-        set top_clear [dict get $options top_clear]
-    }
-    set tied {}
-    if {[dict exists $options tied]} {
-        set tied [dict get $options tied]
-    }
     set pitch [dict get $g pitch]
     set length [dict get $g length]
     set gate_x [dict get $g gates]
@@ -186,7 +162,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
         }
     }
     foreach net [lsort -unique [concat {*}$top]] {
-        if {$net in [concat {*}$bottom] && $net ni $through && $net ni $tied && [lsearch -exact -index 0 $strap_x $net] < 0} {
+        if {$net in [concat {*}$bottom] && $net ni $through && [lsearch -exact -index 0 $strap_x $net] < 0} {
             error "shiprim: internal error, net $net has rails on both sides and no strap"
         }
     }
@@ -197,7 +173,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
         set i 0
         foreach level $levels {
             if {$side eq "top"} {
-                set ry [expr {$reach + $top_clear + $i * $rail_pitch}]
+                set ry [expr {$w + $row_top_clear + $i * $rail_pitch}]
             } else {
                 set ry [expr {-$row_bottom_clear - $row_rail_height - $i * $rail_pitch}]
             }
@@ -232,7 +208,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
             incr i
         }
     }
-    set stack_top [expr {[llength $top] ? $reach + $top_clear + [llength $top] * $rail_pitch - $row_rail_space : $w + $endcap}]
+    set stack_top [expr {$w + ([llength $top] ? $row_top_clear + [llength $top] * $rail_pitch - $row_rail_space : $endcap)}]
     set stack_bottom [expr {[llength $bottom] ? -$row_bottom_clear - [llength $bottom] * $rail_pitch + $row_rail_space : -$endcap}]
 
     # bounding box relative to the diffusion
@@ -243,7 +219,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
         set x_low [expr {min($x_low, -$nw)}]
         set x_high [expr {max($x_high, $length + $nw)}]
         set y_low [expr {min($y_low, -$nw)}]
-        set y_high [expr {max($y_high, $reach + $nw)}]
+        set y_high [expr {max($y_high, $w + $nw)}]
     }
     set dx [expr {$x - $x_low}]
     set dy [expr {$y - $y_low}]
@@ -294,10 +270,7 @@ proc shiprim::draw_row {type x y w l dummies gate_nets strip_nets top bottom {st
     for {set j 0} {$j <= $count} {incr j} {
         set xc [expr {$dx + [lindex $centres $j]}]
         set net [lindex $nets $j]
-        if {$narrow} {
-            fill $diff [expr {$xc - $half_cut - $cnt_c}] $dy [expr {$xc + $half_cut + $cnt_c}] [expr {$dy + $reach}]
-        }
-        fill $contact [expr {$xc - $half_cut}] [expr {$dy + $cnt_c}] [expr {$xc + $half_cut}] [expr {$dy + $reach - $cnt_c}]
+        fill $contact [expr {$xc - $half_cut}] [expr {$dy + $cnt_c}] [expr {$xc + $half_cut}] [expr {$dy + $w - $cnt_c}]
         set dummy_strip [expr {$j < $dummies || $j > $dummies + $nf}]
         set bottom_end [expr {$dy + $cnt_c - $m1_c1}]
         if {$dummy_strip} {

@@ -6,44 +6,12 @@ S {}
 E {}
 T {COMPARATOR} -40 -420 0 0 0.4 0.4 {}
 C {comparator.sym} 700 -260 0 0 {name=xdut}
-C {lab_pin.sym} 600 -350 0 0 {name=lp1 sig_type=std_logic lab=clock_input}
-C {lab_pin.sym} 600 -330 0 0 {name=lp2 sig_type=std_logic lab=vref_input}
-C {lab_pin.sym} 600 -310 0 0 {name=lp3 sig_type=std_logic lab=sense_input}
-C {lab_pin.sym} 600 -290 0 0 {name=lp4 sig_type=std_logic lab=calibrate}
-C {lab_pin.sym} 600 -270 0 0 {name=lp5 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 600 -250 0 0 {name=lp6 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 600 -230 0 0 {name=lp7 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 600 -210 0 0 {name=lp8 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 600 -190 0 0 {name=lp9 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 600 -170 0 0 {name=lp10 sig_type=std_logic lab=trim5}
-C {lab_pin.sym} 800 -260 0 1 {name=lp11 sig_type=std_logic lab=decision}
-C {lab_pin.sym} 700 -390 0 1 {name=lp12 sig_type=std_logic lab=vin}
-C {gnd.sym} 700 -130 0 0 {name=g6 lab=0}
-T {CLOCK PIN, TRIM CODE AND CALIBRATE} -40 -760 0 0 0.4 0.4 {}
-C {ammeter.sym} 160 -660 0 0 {name=Vclock_probe savecurrent=false}
-C {lab_pin.sym} 160 -690 0 0 {name=lq1 sig_type=std_logic lab=clock}
-C {lab_pin.sym} 160 -630 0 0 {name=lq2 sig_type=std_logic lab=clock_input}
-C {vsource.sym} 320 -660 0 0 {name=Vcalibrate value=\{vdd*calibrate\} savecurrent=false}
-C {lab_pin.sym} 320 -690 0 0 {name=lq3 sig_type=std_logic lab=calibrate}
-C {gnd.sym} 320 -630 0 0 {name=gq4 lab=0}
-C {vsource.sym} 480 -660 0 0 {name=Vtrim0 value="\{vdd*(floor(code/1) - 2*floor(code/2))\}" savecurrent=false}
-C {lab_pin.sym} 480 -690 0 0 {name=lq10 sig_type=std_logic lab=trim0}
-C {gnd.sym} 480 -630 0 0 {name=gq20 lab=0}
-C {vsource.sym} 640 -660 0 0 {name=Vtrim1 value="\{vdd*(floor(code/2) - 2*floor(code/4))\}" savecurrent=false}
-C {lab_pin.sym} 640 -690 0 0 {name=lq11 sig_type=std_logic lab=trim1}
-C {gnd.sym} 640 -630 0 0 {name=gq21 lab=0}
-C {vsource.sym} 800 -660 0 0 {name=Vtrim2 value="\{vdd*(floor(code/4) - 2*floor(code/8))\}" savecurrent=false}
-C {lab_pin.sym} 800 -690 0 0 {name=lq12 sig_type=std_logic lab=trim2}
-C {gnd.sym} 800 -630 0 0 {name=gq22 lab=0}
-C {vsource.sym} 960 -660 0 0 {name=Vtrim3 value="\{vdd*(floor(code/8) - 2*floor(code/16))\}" savecurrent=false}
-C {lab_pin.sym} 960 -690 0 0 {name=lq13 sig_type=std_logic lab=trim3}
-C {gnd.sym} 960 -630 0 0 {name=gq23 lab=0}
-C {vsource.sym} 1120 -660 0 0 {name=Vtrim4 value="\{vdd*(floor(code/16) - 2*floor(code/32))\}" savecurrent=false}
-C {lab_pin.sym} 1120 -690 0 0 {name=lq14 sig_type=std_logic lab=trim4}
-C {gnd.sym} 1120 -630 0 0 {name=gq24 lab=0}
-C {vsource.sym} 1280 -660 0 0 {name=Vtrim5 value="\{vdd*(floor(code/32) - 2*floor(code/64))\}" savecurrent=false}
-C {lab_pin.sym} 1280 -690 0 0 {name=lq15 sig_type=std_logic lab=trim5}
-C {gnd.sym} 1280 -630 0 0 {name=gq25 lab=0}
+C {lab_pin.sym} 600 -300 0 0 {name=l1 sig_type=std_logic lab=clock}
+C {lab_pin.sym} 600 -260 0 0 {name=l2 sig_type=std_logic lab=vref_input}
+C {lab_pin.sym} 600 -220 0 0 {name=l3 sig_type=std_logic lab=sense_input}
+C {lab_pin.sym} 800 -260 0 1 {name=l4 sig_type=std_logic lab=decision}
+C {lab_pin.sym} 700 -340 0 1 {name=l5 sig_type=std_logic lab=vin}
+C {gnd.sym} 700 -180 0 0 {name=g6 lab=0}
 T {SUPPLY AND CLOCK} -40 -300 0 0 0.4 0.4 {}
 C {vsource.sym} 0 -200 0 0 {name=Vsupply value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 0 -230 0 0 {name=l7 sig_type=std_logic lab=vin}
@@ -86,22 +54,21 @@ The target moves 0.25 ns after the clock falls, ramping in 100 ps.
 sense - vref by cycle, in mV: +30, then -1 held for five cycles and +1 held for five (delay, wrong decisions, kickback, charge),
 -3, +3, -10, +10, -30, +30 (delays).
 Charges are taken in cycle 4 (deciding high) and cycle 9 (deciding low).} -40 560 0 0 0.3 0.3 {}
-C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9 code=32 calibrate=0 max_step=5p
+C {code_shown.sym} 1000 -420 0 0 {name=settings only_toplevel=false value=".param vdd=1.2 reference=0.9
 .csparam supply=\{vdd\}
-.csparam max_step=\{max_step\}
 .csparam reference=\{reference\}
 .lib cornerMOSlv.lib mos_tt
 "}
 T {signoff drops the .lib line and supplies the corner's models, temperature and vdd.} 1000 -460 0 0 0.3 0.3 {}
 C {code_shown.sym} 1000 -260 0 0 {name=measurements only_toplevel=false value=".control
 set num_threads=1
-save v(clock) v(decision) v(vref) i(vsupply) i(vvref_probe) i(vsense_probe) i(vclock_probe)
-tran $&max_step 171n 0 $&max_step
+save v(clock) v(decision) v(vref) i(vsupply) i(vvref_probe) i(vsense_probe)
+tran 5p 171n
 let half = supply / 2
 
 * MEASURES
 * A measure that finds nothing keeps the value it had, so each starts at 1e30.
-foreach name rise_1mv fall_1mv rise_3mv fall_3mv rise_10mv fall_10mv rise_30mv fall_30mv vref_highest vref_lowest vref_evaluation_low vref_reset_low vref_evaluation_high vref_reset_high sense_evaluation_low sense_reset_low sense_evaluation_high sense_reset_high supply_current clock_low clock_high
+foreach name rise_1mv fall_1mv rise_3mv fall_3mv rise_10mv fall_10mv rise_30mv fall_30mv vref_highest vref_lowest vref_evaluation_low vref_reset_low vref_evaluation_high vref_reset_high sense_evaluation_low sense_reset_low sense_evaluation_high sense_reset_high supply_current
   let $name = 1e30
 end
 meas tran rise_1mv trig v(clock) val=$&half td=11n rise=1 targ v(decision) val=$&half td=11n rise=1
@@ -123,9 +90,7 @@ meas tran sense_reset_low integ i(vsense_probe) from=92.275n to=101.025n
 meas tran sense_evaluation_high integ i(vsense_probe) from=41.025n to=42.275n
 meas tran sense_reset_high integ i(vsense_probe) from=42.275n to=51.025n
 meas tran supply_current avg i(vsupply) from=11n to=111n
-meas tran clock_high integ i(vclock_probe) from=41n to=42.25n
-meas tran clock_low integ i(vclock_probe) from=91n to=92.25n
-foreach name rise_1mv fall_1mv rise_3mv fall_3mv rise_10mv fall_10mv rise_30mv fall_30mv vref_highest vref_lowest vref_evaluation_low vref_reset_low vref_evaluation_high vref_reset_high sense_evaluation_low sense_reset_low sense_evaluation_high sense_reset_high supply_current clock_low clock_high
+foreach name rise_1mv fall_1mv rise_3mv fall_3mv rise_10mv fall_10mv rise_30mv fall_30mv vref_highest vref_lowest vref_evaluation_low vref_reset_low vref_evaluation_high vref_reset_high sense_evaluation_low sense_reset_low sense_evaluation_high sense_reset_high supply_current
   if $name gt 1e29
     echo Error: the measure $name found nothing
     quit 1
@@ -176,12 +141,11 @@ let above = vref_highest - reference
 let below = reference - vref_lowest
 let kickback_mv = 1e3 * ((above ge below) * above + (above lt below) * below)
 let vin_current_ua = -1e6 * supply_current
-let clock_charge_fc = 1e15 * (clock_low + clock_high) / 2
 print delay_rise_1mv_ps delay_fall_1mv_ps delay_1mv_ps
 print delay_rise_3mv_ps delay_fall_3mv_ps delay_3mv_ps
 print delay_rise_10mv_ps delay_fall_10mv_ps delay_10mv_ps
 print delay_rise_30mv_ps delay_fall_30mv_ps delay_30mv_ps
-print kickback_mv wrong_decisions vin_current_ua clock_charge_fc
+print kickback_mv wrong_decisions vin_current_ua
 print vref_evaluation_fc vref_reset_fc vref_decision_fc
 print sense_evaluation_fc sense_reset_fc sense_decision_fc
 quit 0

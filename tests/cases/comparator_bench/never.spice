@@ -1,3 +1,3 @@
-.subckt comparator clock vref sense decision trim0 trim1 trim2 trim3 trim4 trim5 calibrate VIN VSS
+.subckt comparator clock vref sense decision VIN VSS
 Rdecision decision VSS 1k
 .ends

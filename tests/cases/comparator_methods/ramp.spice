@@ -2,15 +2,7 @@
 * between the last cycle that decides high and the first that decides low.
 * Both inputs come from ideal sources, since through the bench's networks
 * the kicks of a long run of equal decisions would add up on vref.
-xdut clock vref sense decision trim0 trim1 trim2 trim3 trim4 trim5 calibrate vin 0 comparator
-* trim code 32, the middle, as in the benches
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 0
-Vtrim5 trim5 0 {vdd}
-Vcalibrate calibrate 0 0
+xdut clock vref sense decision vin 0 comparator
 Vsupply vin 0 {vdd}
 Vclock clock 0 pulse(0 {vdd} 1n 50p 50p 1.2n 5n)
 Vreference vref 0 {reference}

@@ -48,14 +48,21 @@ At 1 mV, o1 and o2 rise together before the latch resolves, to about 0.55 V at s
 
 ## Layout
 
-`magic/cells/comparator.tcl` reads every device of the schematic's netlist, with its nets, width, length and finger count, and draws it from the primitives alone. It stops when a device it places is missing, when two devices that must match differ, when the devices of one row differ in finger size or do not share the strip between them, and when a device of the schematic is not drawn with all its fingers.
+`magic/cells/comparator.tcl` draws the cell from the primitives alone and routes it with Metal3 jumpers and Metal4 bars that land on the primitives' Metal2 rails. The generator checks every jumper against the Metal3 already drawn and stops on a short, on a gap under the M3.b spacing, and on a jumper that reaches fewer than two pieces of its net.
 
-Devices are drawn in rows with `shiprim::draw_row`, one diffusion each, neighbours sharing a strip; the input pair is a common-centroid pair of two units a device. Fingers narrower than a contact (the 0.24 um capacitor fingers and the 0.15 um switches) get a pad of diffusion around each contact. The cell stacks:
+From the bottom, the cell stacks:
 
-- one p-tap ring around all NMOS: the dp capacitor bank, its switches and the trim inverters on the left; the tail, the input pair, the two latch NMOS and the buffers on the centre line; the dn bank, its switches and the held decision's NMOS on the right. The dn bank is the mirror image of the dp bank.
-- an n-well ring around all PMOS: the trim inverters on the left, the latch PMOS, the buffers and the resets on the centre line, the calibration switches and the held decision's PMOS on the right.
+- the logic PMOS (buffers, latch, clock inverter) in an n-well ring of its own;
+- one p-tap ring around all NMOS: the logic NMOS, a gap for the Metal4 bars between the logic and the core, the first-stage tail with the two stops, the input pair, the second-stage inputs and the latch NMOS;
+- an n-well ring around the core PMOS: the two resets, the latch PMOS and the two halves of the second-stage tail.
 
-Each net is routed with a Metal3 jumper that lands on all its Metal2 rails, each rail extended along its level; the mirrored nets (dp and dn, o1 and o2, ob1 and ob2, each bit of the banks) are placed as mirror images where they fit. A net whose rails no single jumper reaches gets two jumpers joined by a Metal4 bar. Supply rails run to the side of their ring, or drop a Metal5 strap to it.
+The logic is a row of columns, each with its NMOS above and its PMOS below, in this order from the left: buffer1, set, the two hold inverters, clear, the clear inverter, buffer2 and the clock inverter. The set column has no NMOS and the clear column no PMOS. Within a band the devices line up at the top, and the rails of their supply join from column to column across a column that lacks a device there.
+
+The pair, the second-stage inputs and both latch halves share one centre line. dp and dn run on jumpers one lane either side of it, from the pair up to the resets, crossing the same rows, so that both carry the same wiring. o1 and o2 run on jumpers from the latch PMOS straps down to the buffers, again mirror images of each other. The two n-well rings share no well, so a Metal3 jumper outside the rings joins their VIN sides.
+
+Through the ring alone, the stops and the logic sat about 90 Ohm from the ground of the second stage in the extracted netlist, which degenerated the first stage and slowed the buffers. A ground jumper inside each side of the p-tap ring now joins the ground rails of the second-stage inputs and the latch NMOS, which are extended out to it, to the stops' ground rail on the right and the logic's on the left. The ring leaves a lane of 0.7 um left of the stops for the left jumper. In the extracted cell the logic and the stops now sit 24 Ohm to 39 Ohm from the VSS port, by the effective resistance of the extracted VSS network at each device's source.
+
+The p-tap ring is as wide as the logic band, so beside the second-stage inputs, between the o1 and o2 jumpers and the ground jumpers, about 3 um stay free on each side for trim devices on dp and dn. The extended ground rails of the second stage cross that space in Metal2, so trim devices there must fit between them.
 
 ## Benches
 
@@ -74,9 +81,8 @@ The `comparator` bench runs one transient of 17 cycles. In mV, sense minus vref 
 | vref_decision_fc | the evaluation charge of cycle 4 less that of cycle 9, the part that follows the decision |
 | sense_evaluation_fc, sense_reset_fc, sense_decision_fc | the same for sense |
 | vin_current_ua | the VIN current averaged over cycles 1 to 10, at 100 MHz |
-| clock_charge_fc | the charge the clock pin takes from the start of the clock's rise to the start of its fall, the mean of cycle 4 and cycle 9 |
 
-The `comparator_offset` bench finds the input-referred offset of one sample, the value of sense minus vref at which the decision flips. Each comparison starts from the operating point with the clock low, evaluates once at +30 mV, which decides low, and once at the trial value 5 ns later, and reads the held decision at 8.5 ns. The search first checks both ends of -96 mV to +96 mV and stops with an error unless they decide high and low, then halves the range 13 times, which leaves it 23 uV wide. In this bench the 5 pF and the 600 Ohm of sense both return to the target source, so sense follows the target exactly while a kick sees the same impedance as in the `comparator` bench. A decision still between 10% and 90% of VIN at the read, inside the range, ends the search at that trial, since the trial then sits on the threshold. One CI run met this on one sample of 200, after an earlier run of the same design had resolved it, and the run gave no figure under the first rule, which voided the run at any unresolved decision. Its figure offset_mv serves three rows:
+The `comparator_offset` bench finds the input-referred offset of one sample, the value of sense minus vref at which the decision flips. Each comparison starts from the operating point with the clock low, evaluates once at +30 mV, which decides low, and once at the trial value 5 ns later, and reads the held decision at 8.5 ns. The search first checks both ends of -32 mV to +32 mV and stops with an error unless they decide high and low, then halves the range eleven times, which leaves it 31 uV wide. A decision still between 10% and 90% of VIN at the read, inside the range, ends the search at that trial, since the trial then sits on the threshold. One CI run met this on one sample of 200, after an earlier run of the same design had resolved it, and the run gave no figure under the first rule, which voided the run at any unresolved decision. Its figure offset_mv serves three rows:
 
 | row | samples and corners | limit |
 |---|---|---|
@@ -242,3 +248,126 @@ Candidate m took 506 ps at 1 mV at ss_hot on the schematic and 681 ps on the ext
 | decision | 430 | 667 |
 
 The largest wiring loads are o1 and o2 (29 fF each, mostly to the common rails of the latch rows), tail2 (28 fF), tail (24 fF) and dp and dn (14 fF each), from the run on k3 with fewer fingers. Each matched row keeps every output rail between two rails of its common net over the whole row, which balances the pair but loads every fast node, and the long jumpers between the core and the logic add to o1, o2, ob1 and ob2. On candidate f the wiring from the tail and ground labels to their devices runs through 100 Ohm to 130 Ohm, which degenerates the first stage. On the cell, the schematic gives 369 / 405 ps at ss_hot (`signoff sim signoff/dldo.toml comparator --schematic --corner ss_hot` in a scratch clone of the cell's design), against the extracted figures of the results above. In the extracted cell, o1 and o2 carry 32.6 fF and 33.1 fF of wiring, ob1 9.2 fF and ob2 11.7 fF, since ob2 also drives the clear inverter, and tail2 32.8 fF.
+
+## Second revision on the schematic
+
+The second revision, a StrongARM latch with a 6-bit trim bank and calibration switches, exists as a schematic and a first layout, and is not yet the signed-off cell. Its first layouts passed DRC, LVS and PEX, but after extraction the two halves of the latch were far from equal. In the last of them (commit 4614548) the pair drains carried 42.8 fF (dp) and 28.8 fF (dn) of wiring, and in the one before it dp coupled 8.60 fF to the clock against 0.18 fF on dn. The first of them (commit ca962f7) decided the same way at +30 mV and at -1 mV at ss_hot, so its offset lay past +30 mV. A StrongARM moves its offset by several mV per fF of drain imbalance, so the layout has to be an exact mirror image, and the router of those layouts placed matched nets apart where it found no mirrored route. Until a mirrored layout holds the offset rows after extraction, the double tail below stays the cell, and the rows of the second revision (16 uA, 25 fC, 450 um2 and the two rows at -40 C) are not in the configuration. Its schematic, testbenches and their tests are in commit 90179be of the project history, and its first layouts, drawn for the sizes before the latch PMOS went to 3 um, in commit 4614548. The rest of this section describes the second revision as it stands there, with figures from the schematic only.
+
+The second revision keeps the ports of the first and adds trim0 to trim5 and calibrate. It is a StrongARM latch with an NMOS input pair, one buffer on each output and a set and clear stage that holds the decision. A capacitor bank on the pair drains trims its offset in 64 codes, and PMOS switches put both input gates on vref for calibration. The trim latches and the calibration sequencer are not part of it.
+
+### Ports
+
+| port | direction | description |
+|---|---|---|
+| clock | input | P[k]: evaluation while high (one 1.25 ns slot in each 10 ns frame), reset while low, full swing on VIN |
+| vref | input | VREF, 0.9 V |
+| sense | input | the sense node VS |
+| decision | output | held decision, high means the segment must be on, that is sense below vref; it changes only in an evaluation that resolves |
+| trim0 to trim5 | input | trim code, full swing, trim5 the most significant bit; code 32 is mid scale |
+| calibrate | input | high puts both input gates on vref and cuts sense off |
+| VIN | supply | 1.08 V to 1.32 V |
+| VSS | ground | ground and substrate |
+
+### Circuit
+
+In reset the clock is low. Four PMOS reset the latch outputs o1 and o2 and the pair drains dp and dn to VIN, and the tail is off. When the clock rises, the tail turns on and dp and dn fall at rates set by the input pair, with the reference gate on the device of dp and the sense gate on the device of dn. Once a drain has fallen by a threshold, its latch NMOS conducts and the cross-coupled latch resolves. With sense below vref, dp falls first and o1 falls.
+
+- The outputs rest high. Each drives one inverter, which is its only load outside the core, so the held decision never loads o1 or o2. The buffered outputs ob1 and ob2 rest low.
+- The held decision is a pair of cross-coupled inverters (decision and decisionb). Mset pulls decisionb low when ob1 rises, and Mclear pulls decision low when ob2 rises. The inverter that drives decision has a 1 um PMOS, so the rising edge does not wait on a minimum device. The other devices of the pair are 0.3 um, weak enough for Mset and Mclear to overpower.
+- An evaluation that has not resolved by the end of the slot leaves both buffered outputs low, and the decision keeps its previous value.
+- The pair drains are reset to VIN rather than left at VIN less a threshold, which the latch NMOS alone would give. The trim capacitors then stay in strong inversion through the whole integration at every corner.
+
+#### Trim
+
+Each pair drain carries a bank of sg13_lv_nmos capacitors with the gate on the drain. Bit k of the bank is 2^k fingers of 0.24 um, source and drain joined on a node of their own, which an NMOS switch of 2^k times 0.15 um ties to VSS. A capacitor whose switch is open floats and adds only its overlap in series with a small junction. Bit k switches its dp capacitor with trim<k> and its dn capacitor with the inverse of trim<k>, from an inverter in the cell, so the two drains always carry 63 units between them and the difference moves by two units per code. One more unit of 0.4 um on dn, always switched in, with an open copy on dp, centres code 32.
+
+More capacitance on dp slows dp, so a higher code moves the offset down. The offset in mV is roughly the step times (32 - code).
+
+#### Calibration switches
+
+With calibrate low, Msample (3 um PMOS) joins sense to the sense gate, and Mpass (3 um PMOS, gate on VSS) joins vref to the reference gate. With calibrate high, Msample opens and Mcalibrate (3 um PMOS, driven from the inverted calibrate) puts the sense gate on vref. Mpassoff, an open copy of Mcalibrate on the reference gate, gives both gates the same load. PMOS switches pass 0.9 V with a gate drive of 0.9 V, while an NMOS switch at 1.08 V would barely conduct. The switches put resistance between each pin and its gate. With 1 um switches and a unit of 0.2 um, the offset at code 0 at tt fell from +53.6 mV without switches to +26.0 mV, since a fast-falling drain then pulls its own gate down through the gate-drain overlap. With 4 um switches it came back to +43.4 mV, and the schematic takes 3 um, which also made it faster than 1 um switches did (steps 3 and 4 below).
+
+### Sizes
+
+Every size lives in the schematic. The layout generator reads the sizes from the netlist that xschem writes and draws each device with the width and finger count it finds there. Matched devices must be equal, and the generator stops if they are not.
+
+| group | devices | W / L (um), fingers |
+|---|---|---|
+| input pair | Mreference (reference gate), Msense (sense gate) | 6 / 0.13, 2 |
+| tail | Mtail | 4 / 0.13, 2 |
+| latch NMOS | Mlatchn1, Mlatchn2 | 4 / 0.13, 2 |
+| latch PMOS | Mlatchp1, Mlatchp2 | 3 / 0.13, 2 |
+| resets | Mreseto1, Mreseto2, Mresetdp, Mresetdn | 0.6 / 0.13, 1 |
+| buffers | Mbuffer1n, Mbuffer2n and Mbuffer1p, Mbuffer2p | 0.6 / 0.13 and 1.5 / 0.13 |
+| set and clear | Mset (ob1), Mclear (ob2) | 1.5 / 0.13 |
+| hold inverters | Mholdp1 and Mholdn1 (decisionb to decision), Mholdp2 and Mholdn2 (decision to decisionb) | 1 / 0.13 and 0.3 / 0.13, then 0.3 / 0.13 each |
+| calibration switches | Msample, Mcalibrate, Mpass, Mpassoff | 3 / 0.13 |
+| calibrate inverter | Mcalibraten, Mcalibratep | 0.3 / 0.13 |
+| trim capacitors | Mcapdp<k>, Mcapdn<k> | 2^k x 0.24 / 0.13, 2^k fingers |
+| trim switches | Mswitchdp<k>, Mswitchdn<k> | 2^k x 0.15 / 0.13, one finger up to bit 3, then 2^k / 8 fingers |
+| trim inverters | Minvertern<k>, Minverterp<k> | 0.3 / 0.13 |
+| centring units | Mcapdpfixed, Mcapdnfixed with Mswitchdpfixed (gate VSS), Mswitchdnfixed (gate VIN) | 0.4 / 0.13 and 0.15 / 0.13 |
+
+We sized the core on the schematic with ideal inputs, from the plan's probe (pair 6 um, latch NMOS 4 um, latch PMOS 2.5 um). Each change below is against the one before it, at code 32. Delays are rise / fall at 1 mV in ps, current from VIN at ff_cold in uA.
+
+| step | change | ss_hot | ff_cold | VIN |
+|---|---|---|---|---|
+| 1 | probe sizes, tail 3 um, buffers 1 / 2 um, set and clear 2 um, 0.3 um hold inverters, bank of 0.24 um units | 514 / 452 | 223 / 203 | 14.79 |
+| 2 | 1 um PMOS in the inverter that drives decision, 1 um calibration switches | 500 / 498 | 246 / 247 | 14.93 |
+| 3 | latch PMOS 1.5 um, resets 0.6 um, tail 4 um, buffers 0.6 / 1.5 um, set and clear 1.5 um | 447 / 435 | 216 / 208 | 13.24 |
+| 4 | calibration switches 3 um | 428 / 415 | 192 / 183 | 14.13 |
+| 5 | as drawn: latch PMOS 3 um in two fingers, centring units 0.4 um | 461 / 402 | 195 / 195 | 13.56 |
+
+Step 5 trades about 20 ps at ss_hot for about 40 ps at ss, -40 C (attempt B below). Its rise at ss_hot is slower than its fall because the rising edge passes through Mset and the hold inverter, while Mclear pulls decision down directly.
+
+### Choice of trim element
+
+We compared three elements on the schematic with the core of step 5 below, each sized for about 2 mV per code at tt, by bisection of the offset with ideal inputs (scratch runs, not part of the project). The switched bank is the one in the schematic. The driven bank has no switches; its capacitors of 0.3 um units have source and drain on inverter outputs, 0.15 um per unit. The current trim puts fingers of 0.15 / 2.5 um from each drain to the tail with the trim bit on their gate. Step is the mean over codes 0 to 63, range is the offset at code 0 and code 63, in mV.
+
+| element | tt | ss_hot | ff_cold | ss, -40 C, 1.08 V | tt, 1.08 V | tt, 1.32 V |
+|---|---|---|---|---|---|---|
+| switched bank, step | 1.60 | 1.20 | 2.08 | 1.39 | 1.47 | 1.69 |
+| switched bank, range | +54.7 / -46.2 | +40.0 / -35.4 | +72.3 / -59.0 | +48.0 / -39.8 | +49.7 / -42.9 | +58.0 / -48.3 |
+| driven bank, step | 1.33 | 1.21 | 1.55 | 0.83 | 1.22 | 1.41 |
+| driven bank, range | +44.5 / -39.5 | +40.0 / -36.0 | +51.9 / -45.5 | +27.3 / -24.8 | +40.4 / -36.3 | +47.5 / -41.7 |
+| current trim, step | 2.56 | 2.99 | 2.19 | 1.62 | 2.72 | 2.33 |
+| current trim, offset at codes 31, 32, 33 | -61.3, -26.1, -29.6 | -78.4, -46.2, -50.7 | -34.8, +7.3, +4.5 | -42.4, -19.8, -22.2 | -71.3, -38.9, -43.1 | -47.2, -9.6, -12.8 |
+
+Their cost at code 32, against the core without a bank (401 / 394 ps at ss_hot, 9.57 uA from VIN at ff_cold):
+
+| element | delay at ss_hot (ps) | VIN at ff_cold (uA) |
+|---|---|---|
+| switched bank | 461 / 402 | 13.56 |
+| driven bank | 460 / 425 | 15.10 |
+| current trim | no figure, its offset at code 32 exceeds 1 mV | |
+
+- The current trim is not monotonic. A finger that conducts also brings its channel onto the drain, and the two effects oppose each other by amounts that change with the corner, so it is out.
+- A capacitor in the driven bank keeps about 55% of its capacitance when its source and drain sit at VIN (about 0.85 fF/um off against 1.6 fF/um on, from an AC run), so the difference per code is small and falls to 0.83 mV at ss, -40 C.
+- The switched bank's step moves by 8% or less over the VIN range at tt and from 1.20 mV at ss_hot to 2.08 mV at ff_cold over the corners. Its weakest corner is ss_hot. The switches must scale with their bit: with 0.1 um of switch per unit (bit 0 held at the 0.15 um minimum) the step from code 31 to 32 fell to 0.03 mV.
+- A first bank with wider fingers on the larger bits (0.96 um) was not monotonic at the MSB (code 31 at -0.14 mV, code 32 at +1.17 mV, tt), so every bit uses fingers of the LSB's width.
+
+The bank falls short of the planned 2 mV steps and +/-63 mV. Raising the unit from 0.24 um to 0.28 um cost 0.7 uA at ff_cold and the larger bank pays for its range with current on every cycle, since both drains swing fully. On 30 mismatch samples at tt on the schematic the untrimmed offset sigma was 7.52 mV (`signoff sim signoff/dldo.toml comparator_offset --schematic --samples 30 --corner tt`, in a scratch clone with the search widened), against the plan's 10 mV. At that sigma, 4.5 sigma with three steps of headroom needs about 38 mV at ss_hot, at the edge of the bank's -35.4 mV there. The trimmed rows of the next step check this on 100 samples.
+
+### The cold crossing
+
+At ss, -40 C and 1.08 V the NMOS and PMOS thresholds add up to more than VIN, and o1 and o2 stall together before the latch regenerates. The row comparator_delay_1mv_cold asks for 600 ps there and at every other corner at -40 C. We tried the ways below on the schematic at code 32, with ideal inputs and a bench that also reads the held decision five times per run (scratch decks, not part of the project). The starting point is the schematic before the latch PMOS went to 3 um. Delays are rise / fall at 1 mV in ps. VIN current and clock charge are at ff_cold.
+
+| attempt | change | ss, -40 C | ss_hot | ff_cold | VIN (uA) | clock (fC) | wrong decisions |
+|---|---|---|---|---|---|---|---|
+| none | latch PMOS 1.5 um | 679 / 721 | 522 / 387 | 195 / 179 | 13.18 | 15.50 | 0 |
+| reference | latch PMOS well held at VIN - 0.4 V by an ideal source | 561 / 577 | 481 / 372 | 195 / 181 | 13.06 | 15.55 | 0 |
+| A | forward body bias of the latch PMOS well from a real bias circuit | 537 / 549 | 479 / 369 | 195 / 180 | 13.18 | 15.60 | 0 |
+| B, in the schematic | latch PMOS 3 um in two fingers | 642 / 671 | 497 / 390 | 201 / 186 | 13.47 | 15.50 | 0 |
+| C | no resets on dp and dn | 652 / 643 | 527 / 354 | 192 / 155 | 11.64 | 12.39 | 0 |
+| D | A and B | 504 / 507 | 464 / 362 | 195 / 180 | 13.60 | 15.60 | 0 |
+
+Seven further sizings at ss, -40 C alone moved the worse edge by at most 50 ps: latch NMOS 2 um or 6 um, buffer PMOS 3 um, buffer NMOS 1.2 um, and tails of 2 um and 8 um.
+
+The bias circuit of A holds a separate n-well under the latch PMOS and the o1 and o2 resets at a voltage below VIN. Three devices of 0.15 / 10 um make it: a diode-connected sg13_lv_pmos from VIN to the well (in that well), then two diode-connected sg13_lv_nmos in series to VSS. It puts the well 0.43 V below VIN at ss, -40 C, 0.51 V at tt, 0.55 V at ff_cold and 0.40 V at ss_hot, and draws 6.7 nA (ss, -40 C) to 156 nA (ff_cold) from VIN. The forward-biased well junctions take 31.5 nA at ss_hot. Its devices take about 30 um2.
+
+- B costs 0.3 uA and no area, and it takes 50 ps off the worse cold edge, so the schematic carries it.
+- A and D meet 600 ps on the schematic, but the first comparator's extraction slowed it by 1.43, which would put D at about 725 ps. The separate well also needs its own ring and spacing, which the 450 um2 row leaves no room for. We did not draw them.
+- C saves 1.5 uA and helps the falling edge, but it is the precharge that keeps the trim capacitors in inversion at ss, -40 C (design review DR37), and it narrows the trim range at tt from +54.8 / -47.1 mV to +47.0 / -41.5 mV.
+- The model of A has no well capacitance to the substrate. With 30 fF added from the well to VSS it took 548 / 561 ps. The vertical PNP that a forward-biased p+ to n-well junction forms with the substrate is not modelled, so the hot junction current may be larger by its gain.
+
+The row comes into the configuration with the mirrored layout, which gives its figure after extraction.
