@@ -14,7 +14,8 @@ proc balance::lookup {dictionary key fallback} {
 # READING
 # A flat netlist as Magic writes it through signoff extract: devices,
 # wiring capacitors and the two resistors that tie a floating substrate
-# to ground.
+# to ground. With wire resistance a net comes in pieces named NET__*,
+# joined by resistors, and each piece is read as its net.
 # Any other line stops the check, so nothing is skipped unread.
 
 proc balance::number {text} {
@@ -26,6 +27,11 @@ proc balance::number {text} {
         return [expr {double($mantissa)}]
     }
     return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+}
+
+proc balance::net_of {node} {
+    set cut [string first __ $node]
+    expr {$cut > 0 ? [string range $node 0 [expr {$cut - 1}]] : $node}
 }
 
 proc balance::read {path} {
@@ -66,7 +72,7 @@ proc balance::read {path} {
                     error "$where: device line not understood: $line"
                 }
                 lassign $words name d g s b model
-                set device [dict create name $name d $d g $g s $s b $b model $model]
+                set device [dict create name $name d [net_of $d] g [net_of $g] s [net_of $s] b [net_of $b] model $model]
                 foreach pair [lrange $words 6 end] {
                     if {![regexp {^([a-zA-Z_]+)=(\S+)$} $pair -> key value]} {
                         error "$where: parameter '$pair' not understood"
@@ -86,12 +92,19 @@ proc balance::read {path} {
                     error "$where: capacitor line not understood: $line"
                 }
                 lassign $words - a b value
-                set key [lsort [list $a $b]]
-                dict set caps $key [expr {[lookup $caps $key 0.0] + [number $value]}]
+                set value [number $value]
+                set a [net_of $a]
+                set b [net_of $b]
+                if {$a ne $b} {
+                    set key [lsort [list $a $b]]
+                    dict set caps $key [expr {[lookup $caps $key 0.0] + $value}]
+                }
             }
             r* {
                 lassign $words name a b
-                if {$state ne "inside" || [llength $words] != 4 || [lsort [list $a $b]] ne {0 untied_substrate}} {
+                set pieces [expr {$a ne $b && [net_of $a] eq [net_of $b] && [string first __ "$a$b"] >= 0}]
+                if {$state ne "inside" || [llength $words] != 4
+                        || !($pieces || [lsort [list $a $b]] eq {0 untied_substrate})} {
                     error "$where: a resistor in the wiring, which this check does not handle: $line"
                 }
             }

@@ -160,6 +160,22 @@ test balance-wiring-resistor {a resistor in the wiring stops the check} -body {
     refused [case wiring_resistor] $::both
 } -result {a resistor in the wiring, which this check does not handle: R0 OA OA_1 12.5}
 
+test balance-pieces-balanced {a net in pieces joined by resistors reads as one net} -body {
+    verdict [case pieces_balanced] $::both
+} -result balanced
+
+test balance-pieces-summed {the capacitance of every piece counts for its net} -body {
+    balance::fF [balance::cap [balance::read [case pieces_balanced]] OA S]
+} -result 10.000
+
+test balance-pieces-unequal {6 percent more on one net's pieces fails} -body {
+    unequal [case pieces_unequal] $::both
+} -result {{{wiring to S|S} OA OB}}
+
+test balance-pieces-resistor-between-nets {a resistor between pieces of two nets stops the check} -body {
+    refused [case pieces_between_nets] $::both
+} -result {a resistor in the wiring, which this check does not handle: R2 OA__1 OB__1 1k}
+
 test balance-substrate-resistor-to-net {a substrate resistor to a net other than ground stops the check} -body {
     refused [case substrate_resistor_to_net] $::both
 } -result {a resistor in the wiring, which this check does not handle: R0 untied_substrate OB 1m}
