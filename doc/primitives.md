@@ -57,7 +57,8 @@ In `cross_coupled_latch` the finger count is even, so the outer strips are commo
 
 - The diffusion area and perimeter summed on each output must agree to rounding, and no shorted device may touch a compared net.
 - The wiring capacitance of each side to every other net must agree within 5% of the larger value or 0.2 fF, whichever is larger. A net of the matched pair is compared with its partner, so drain A's coupling to gate A is held against drain B's coupling to gate B.
-- A missing or unreadable netlist, a line it does not know, a resistor in the wiring or a net that is not there stops the check with an error.
+- A netlist extracted with wire resistance names the pieces of a net NET__*, and the check reads each piece as its net, so the wiring of all pieces adds up. A resistor between pieces of one net is wiring of that net.
+- A missing or unreadable netlist, a line it does not know, a resistor between two different nets or a net that is not there stops the check with an error.
 
 `make test` runs it on the four matched test cells. The largest differences in that run on the extracted cells were:
 
