@@ -102,7 +102,7 @@ proc balance::read {path} {
             }
             r* {
                 lassign $words name a b
-                set pieces [expr {$a ne $b && [net_of $a] eq [net_of $b] && [string first __ "$a$b"] >= 0}]
+                set pieces [expr {$a ne $b && [net_of $a] eq [net_of $b]}]
                 if {$state ne "inside" || [llength $words] != 4
                         || !($pieces || [lsort [list $a $b]] eq {0 untied_substrate})} {
                     error "$where: a resistor in the wiring, which this check does not handle: $line"
