@@ -263,7 +263,7 @@ The second revision keeps the ports of the first and adds trim0 to trim5 and cal
 | vref | input | VREF, 0.9 V |
 | sense | input | the sense node VS |
 | decision | output | held decision, high means the segment must be on, that is sense below vref; it changes only in an evaluation that resolves |
-| trim0 to trim5 | input | trim code, full swing, trim5 the most significant bit; code 32 is mid scale |
+| trim0 to trim5 | input | trim code, full swing, trim5 the most significant bit, with code 32 at mid scale |
 | calibrate | input | high puts both input gates on vref and cuts sense off |
 | VIN | supply | 1.08 V to 1.32 V |
 | VSS | ground | ground and substrate |
@@ -322,7 +322,7 @@ Step 5 trades about 20 ps at ss_hot for about 40 ps at ss, -40 C (attempt B belo
 
 ### Choice of trim element
 
-We compared three elements on the schematic with the core of step 5 below, each sized for about 2 mV per code at tt, by bisection of the offset with ideal inputs (scratch runs, not part of the project). The switched bank is the one in the schematic. The driven bank has no switches; its capacitors of 0.3 um units have source and drain on inverter outputs, 0.15 um per unit. The current trim puts fingers of 0.15 / 2.5 um from each drain to the tail with the trim bit on their gate. Step is the mean over codes 0 to 63, range is the offset at code 0 and code 63, in mV.
+We compared three elements on the schematic with the core of step 5 of the sizing table, each sized for about 2 mV per code at tt, by bisection of the offset with ideal inputs (scratch runs, not part of the project). The switched bank is the one in the schematic. The driven bank has no switches. Its capacitors of 0.3 um units have source and drain on inverter outputs of 0.15 um per unit. The current trim puts fingers of 0.15 / 2.5 um from each drain to the tail with the trim bit on their gate. Step is the mean over codes 0 to 63, range is the offset at code 0 and code 63, in mV.
 
 | element | tt | ss_hot | ff_cold | ss, -40 C, 1.08 V | tt, 1.08 V | tt, 1.32 V |
 |---|---|---|---|---|---|---|
