@@ -15,7 +15,8 @@ proc balance::lookup {dictionary key fallback} {
 # A flat netlist as Magic writes it through signoff extract: devices,
 # wiring capacitors and the two resistors that tie a floating substrate
 # to ground. With wire resistance a net comes in pieces named NET__*,
-# joined by resistors, and each piece is read as its net.
+# joined by resistors, and each piece is read as its net. A capacitor
+# between two pieces of one net is read and dropped.
 # Any other line stops the check, so nothing is skipped unread.
 
 proc balance::number {text} {

@@ -361,7 +361,7 @@ At ss, -40 C and 1.08 V the NMOS and PMOS thresholds add up to more than VIN, an
 | C | no resets on dp and dn | 652 / 643 | 527 / 354 | 192 / 155 | 11.64 | 12.39 | 0 |
 | D | A and B | 504 / 507 | 464 / 362 | 195 / 180 | 13.60 | 15.60 | 0 |
 
-Seven further sizings at ss, -40 C alone moved the worse edge by at most 50 ps: latch NMOS 2 um or 6 um, buffer PMOS 3 um, buffer NMOS 1.2 um, and tails of 2 um and 8 um.
+Seven further sizings at ss, -40 C gained at most 28 ps on the worse edge (buffer PMOS 3 um, 693 ps against 721 ps). The others were latch NMOS 2 um or 6 um, two of them with the latch PMOS at 3 um as well, buffer NMOS 1.2 um, and tails of 2 um and 8 um. The 2 um tail lost 59 ps (780 ps).
 
 The bias circuit of A holds a separate n-well under the latch PMOS and the o1 and o2 resets at a voltage below VIN. Three devices of 0.15 / 10 um make it: a diode-connected sg13_lv_pmos from VIN to the well (in that well), then two diode-connected sg13_lv_nmos in series to VSS. It puts the well 0.43 V below VIN at ss, -40 C, 0.51 V at tt, 0.55 V at ff_cold and 0.40 V at ss_hot, and draws 6.7 nA (ss, -40 C) to 156 nA (ff_cold) from VIN. The forward-biased well junctions take 31.5 nA at ss_hot. Its devices take about 30 um2.
 

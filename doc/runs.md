@@ -96,3 +96,5 @@ The tests of the sizing sheet and of the loop model, with their six short loop s
 `bash .ci/run` on a clean clone of commit b15ba35, run as above, with the comparator files back at the first revision and the StrongARM study in the comparator note. It ended with `SIGNOFF OPEN` and `259 passed, 4 failed`, the four listed misses. The tests took 76 s, signoff 996 s and the whole run 1073 s.
 
 The comparator bench of the second revision stopped at a clock edge with a time step too small when its largest step was 10 ps, at tt and at ss_hot on the schematic (`signoff sim signoff/dldo.toml comparator --schematic --corner ss_hot`, commit 0802419). Its deck rerun with a largest step of 5 ps gave delay_1mv_ps = 466 ps, vin_current_ua = 10.08 and clock_charge_fc = 11.4 at ss_hot. A first step of 5 ps or 1 ps with a largest step of 10 ps, a 1 fF capacitor on the clock, 1 Ohm in the clock probe, and the options gear, trap with xmu = 0.4, chgtol = 1e-16 and rshunt = 1e12 each stopped the same way. The extracted layout was not compared.
+
+On commit 20e0812, which adds the balance check's reading of wire resistance and edits to the notes, a clean clone ended with `SIGNOFF OPEN` and `263 passed, 4 failed`, the same four listed misses. That run took 3237 s, since a layout run of the comparator shared the cores with it.
