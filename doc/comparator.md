@@ -251,7 +251,7 @@ The largest wiring loads are o1 and o2 (29 fF each, mostly to the common rails o
 
 ## Second revision on the schematic
 
-The second revision, a StrongARM latch with a 6-bit trim bank and calibration switches, exists as a schematic and a first layout, and is not yet the signed-off cell. Its first layouts passed DRC, LVS and PEX, but after extraction the two halves of the latch were far from equal. In the last of them (commit 4614548) the pair drains carried 42.8 fF (dp) and 28.8 fF (dn) of wiring, and in the one before it dp coupled 8.60 fF to the clock against 0.18 fF on dn. The first of them (commit ca962f7) decided the same way at +30 mV and at -1 mV at ss_hot, so its offset lay past +30 mV. A StrongARM moves its offset by several mV per fF of drain imbalance, so the layout has to be an exact mirror image, and the router of those layouts placed matched nets apart where it found no mirrored route. Until a mirrored layout holds the offset rows after extraction, the double tail below stays the cell, and the rows of the second revision (16 uA, 25 fC, 450 um2 and the two rows at -40 C) are not in the configuration. Its schematic, testbenches and their tests are in commit 90179be of the project history, and its first layouts, drawn for the sizes before the latch PMOS went to 3 um, in commit 4614548. The rest of this section describes the second revision as it stands there, with figures from the schematic only.
+The second revision, a StrongARM latch with a 6-bit trim bank and calibration switches, exists as a schematic and as several layouts, and is not yet the signed-off cell. Its latest layouts pass DRC, LVS and PEX with the two halves drawn as mirror images, and their offset at code 32 without mismatch stays within the 2 mV of the systematic row after extraction, but none of them meets the locked delay row of 600 ps at 1 mV at ss_hot, which the first cell meets. So the double tail above stays the cell, and the rows of the second revision (16 uA, 25 fC, 450 um2 and the two rows at -40 C) are not in the configuration. Its schematic, testbenches and their tests are in commit 90179be of the project history. The layouts are on the branches layout-compact, layout-folded and layout-folded-sized, and the last subsection below compares them. The rest of this section describes the second revision with figures from the schematic, as it stands in commit 90179be.
 
 The second revision keeps the ports of the first and adds trim0 to trim5 and calibrate. It is a StrongARM latch with an NMOS input pair, one buffer on each output and a set and clear stage that holds the decision. A capacitor bank on the pair drains trims its offset in 64 codes, and PMOS switches put both input gates on vref for calibration. The trim latches and the calibration sequencer are not part of it.
 
@@ -371,3 +371,62 @@ The bias circuit of A holds a separate n-well under the latch PMOS and the o1 an
 - The model of A has no well capacitance to the substrate. With 30 fF added from the well to VSS it took 548 / 561 ps. The vertical PNP that a forward-biased p+ to n-well junction forms with the substrate is not modelled, so the hot junction current may be larger by its gain.
 
 The row comes into the configuration with the mirrored layout, which gives its figure after extraction.
+
+### Layouts after extraction
+
+Two placements were drawn on the generator of commit 8668c44, the first row of the table below, which draws the dp half, records every shape and paints it again mirrored with the partner nets exchanged. Both keep the sizes of the sizing table and pass DRC, LVS and PEX. The last row of the table is the folded placement with a tail of 12 um in six fingers, set and clear devices of 3 um in two fingers and a hold PMOS on decision of 2 um in two fingers, also clean.
+
+- The compact placement (branch layout-compact, commit 6290e75) puts the banks right beside the core, three rows wide, with the latch NMOS, buffers and set and clear devices just below one well edge and the latch PMOS, resets and hold PMOS just above it.
+- The folded placement (branch layout-folded, commit a2b549d) puts the latch PMOS directly above the latch NMOS, the pair and tail below them, the banks beside the pair and the switches beyond the banks, and gives the core nets fixed Metal3 tracks. At code 32 the small dp bits and bit 5 of dn float, and the small bits carry more wiring for their size, which put the offset at -3.8 mV. A ground rail above the trim rail of one bit-5 row and of the bit-3 row evens this out. We have not checked the balance at other codes.
+
+Each was run with `signoff sim signoff/dldo.toml comparator --corner ss_hot` and `signoff sim signoff/dldo.toml comparator_offset --samples 0 --corner tt,ss_hot,ff_cold` in a scratch clone of its commit. VIN current and clock charge are at ss_hot only, and we did not run ff_cold with the comparator bench. Delays are rise / fall at 1 mV in ps.
+
+| layout | size (um) | ss_hot | ss, -40 C | kick (mV) | VIN (uA) | clock (fC) | offset tt / ss_hot / ff_cold (mV) |
+|---|---|---|---|---|---|---|---|
+| 8668c44 | 32.7 x 60.5 | 856 (worse edge) | 1,075 (worse edge) | 1.56 | 18.2 | 27.4 | -0.22 / -0.29 / -0.04 |
+| compact, 6290e75 | 22.6 x 45.0 | 804 / 746 | 1,052 / 1,135 | 1.43 | 17.6 | 19.3 | +0.20 / +0.01 / +0.34 |
+| folded, a2b549d | 42.8 x 34.6 | 679 / 696 | 942 / 1,086 | 1.35 | 16.3 | 26.3 | +0.57 / +0.43 / +0.57 |
+| folded with a 12 um tail, 40def56 | 43.9 x 34.6 | 569 / 675 | 1,061 (worse edge) | 1.34 | 18.5 | 40.2 | +0.69 to +0.76 |
+
+The wiring that each net carries (every extracted capacitor that touches it, in fF) explains much of the difference. The budgets are lumped capacitors that put the schematic at 563 ps at ss_hot in a scratch deck with ideal inputs.
+
+| net | budget | 8668c44 | compact | folded |
+|---|---|---|---|---|
+| dp, dn | 8 | 23.6 | 26.7 | 23.5 |
+| o1, o2 | 5 | 15.9 | 13.8 | 9.4 |
+| ob1, ob2 | 3 | 11.8 | 4.9 | 3.2 |
+| decision, decisionb | 3 | 9.1 | 8.0 | 6.9 |
+| tail | 3 | 8.3 | 7.6 | 7.0 |
+
+Most of dp is the bank's own rails, about 8 fF to VSS and 6 fF to 7 fF to trimdp4 and trimdp5 together. Most of what is left on o1 lies inside the rows: in the compact placement 3.8 fF to o2, 3.4 fF to VIN and 2.7 fF to ob1.
+
+On the extracted netlist of 40def56 at ss_hot we then removed the wiring capacitance of one group of nets at a time (scratch decks made from the one that `signoff sim` wrote):
+
+| wiring removed | delay |
+|---|---|
+| none | 569 / 675 |
+| dp and dn | 547 / 471 |
+| o1 and o2 | 456 / 493 |
+| ob1, ob2, decision and decisionb | 478 / 608 |
+| clock, tail and both gates | 580 / 583 |
+| all of it | no delay, every 1 mV cycle decided the same way |
+
+The falling edge follows the wiring of dp and dn far more than the rising one. At code 32 the two banks are in opposite states, and we take the difference to come from the wiring that their floating nodes add to each drain while it falls, which we have not checked. Removing the dp and dn wiring also took the VIN current from 18.5 uA to 13.6 uA, and removing that of the clock, the tail and the gates took the clock charge from 40.2 fC to 22.0 fC.
+
+We also scaled the widths of devices in the same netlist, which adds none of the wiring that wider devices would bring:
+
+| change to the extracted netlist of 40def56 | delay | VIN (uA) | clock (fC) |
+|---|---|---|---|
+| none | 569 / 675 | 18.5 | 40.2 |
+| buffer PMOS 3 um | 529 / 603 | 20.5 | 40.3 |
+| buffer PMOS 4 um | 512 / 561 | 23.6 | 40.3 |
+| buffer PMOS 4 um, tail 16 um | 501 / 551 | 24.3 | 46.6 |
+| buffer NMOS 0.3 um | 562 / 668 | 18.5 | 40.2 |
+| set and clear 1.5 um, hold PMOS 1 um (the schematic's output stage) | 607 / 682 | 17.9 | 40.2 |
+| hold PMOS 1 um | 604 / 671 | 18.0 | 40.2 |
+
+- Of the sizes tried, only a stronger buffer PMOS brings the falling edge under 600 ps, and it raises the VIN current well above 16 uA. Drawn in the folded placement as 3 um in two fingers, with the hold rows raised 0.3 um to clear Metal2, it gave 692 ps and three wrong decisions at ss_hot, with the offset still within 0.8 mV. We have not traced those wrong decisions.
+- The compact placement drawn with a 12 um tail, a 4 um buffer PMOS, 3 um set and clear devices and a 2 um hold PMOS moved its offset to +1.86 mV to +2.14 mV and decided the 1 mV cycles at ss_hot the same way. We have not traced that either.
+- The 12 um tail takes 40 fC at the clock pin, past the 25 fC row, so the tail cannot carry the speed alone.
+
+No layout of the second revision meets the 600 ps row today. The next layout needs dp, dn, o1 and o2 near their budgets, which the row primitive's full-height strips and rail stacks do not allow, and a bank drawn with less rail. The smallest cell so far is 1,018 um2, more than twice the 450 um2 row.
