@@ -263,3 +263,68 @@ Findings on the built comparator
      - medium
      - A ground jumper inside each side of the ring from the stops and the logic to the second stage's ground rails.
      - In the extracted cell, the logic and the stops sit 24 Ohm to 39 Ohm from the VSS port. The ground jumpers took 23 ps off each edge at ss_hot on the first cell's sizes.
+
+Energy, area and the cold crossing
+----------------------------------
+
+The first comparator landed, and runs of it and three probes on the kit raised the cases below, which moved the plan to a StrongARM core sized for energy, with a 6-bit offset trim and calibration switches. The second revision exists as a schematic and as mirrored layouts (Comparator, second revision on the schematic), but it is not yet the cell, so its rows are not in the configuration and ``open:cell:comparator`` stands in ``signoff/pending`` for them. Each row gives what the runs of that revision show so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - DR32
+     - The first comparator takes 81.4 uA from VIN at ff_cold after extraction and about 3.6 uA at its clock pin, so eight of them take more than the 526 uA that 95% at 10 mA leaves for the whole block. Its double tail conducts from the clocked second-stage tail through the second-stage inputs while they fall.
+     - high
+     - A StrongARM core, with 16 uA from VIN and 25 fC at the clock pin per comparator after extraction.
+     - The schematic takes 13.56 uA at ff_cold and 15.5 fC at the clock pin. The mirrored layouts take 16.3 uA to 18.5 uA at ss_hot, and the one that comes closest to the delay row takes 40.2 fC. Rows comparator_vin_current and comparator_clock_charge wait for the cell.
+   * - DR33
+     - Eight first comparators of 1,705 um2 take 68% of the area row, and extraction slowed the first cell by 1.43 times, mostly through the wiring of its latch outputs.
+     - high
+     - 450 um2 with the trim devices and calibration switches, drawn compactly, and the extracted delay held against the schematic's.
+     - The smallest mirrored layout measures 1,018 um2. The folded layout takes 696 ps at 1 mV at ss_hot, about 1.5 times the 466 ps of the schematic on the project's bench (run record). Row comparator_area waits for the cell.
+   * - DR34
+     - At ss, -40 C and 1.08 V the NMOS and PMOS thresholds add up to more than VIN, the latch outputs stall together, and the first comparator takes 802 ps at 1 mV there.
+     - high
+     - Rows at -40 C for the delay and for wrong decisions, at least three recorded attempts on the delay, among them forward body bias of the latch PMOS well from a real bias circuit, and no node lifted above VIN.
+     - Four attempts on the schematic, with the best at 504 / 507 ps (body bias with the 3 um latch PMOS), and 942 / 1,086 ps on the folded layout with no wrong decision. Rows comparator_delay_1mv_cold and comparator_wrong_decisions_cold wait for the cell.
+   * - DR35
+     - A plain Johnson counter of four flops can run a second cycle of illegal states forever.
+     - high
+     - One flop takes q1 OR (q0 AND q2), which returns to the legal cycle within five clocks from every state.
+     - The phasegen bench from all sixteen states (open:cell:phasegen). Not built yet.
+   * - DR36
+     - The extracted comparator bench takes several times its schematic time, and the top level would take far longer.
+     - high
+     - Every extracted netlist is simulated whole, each bench's largest step is checked once against 5 ps, and the top level is timed before its benches are written.
+     - On the schematic of the second revision the comparator bench stops at a clock edge with a step of 10 ps, so it runs at 5 ps (run record). The comparison on the extracted cell is not made yet.
+   * - DR37
+     - A trim bank whose gate sits on a pair drain that precharges only to VIN - Vtn barely inverts at ss, -40 C, and the trim step follows VIN.
+     - high
+     - Reset the pair drains to VIN, and measure the step and range at each corner and supply before the range is fixed.
+     - The schematic resets dp and dn to VIN. Its switched bank steps 1.20 mV (ss_hot) to 2.08 mV (ff_cold) per code and 1.39 mV at ss, -40 C, within 8% over the VIN range at tt. Not yet measured on an extracted layout.
+   * - DR38
+     - The trim search doubles the cost of each offset sample, which CI cannot carry at every corner.
+     - high
+     - The sigma rows at ss_hot take 30 samples in CI and 100 in the release configuration.
+     - Comes with the trim search (open:bench:comparator_trim).
+   * - DR39
+     - A 5-bit trim in 3 mV steps leaves too little range for the StrongARM's untrimmed sigma.
+     - medium
+     - A 6-bit trim in 2 mV steps, holding 4.5 sigma and three steps at each end up to 12.7 mV of sigma.
+     - The bank falls short at ss_hot, with 1.20 mV steps and +40.0 / -35.4 mV of range on the schematic. The untrimmed sigma on 30 schematic samples at tt is 7.52 mV. The trimmed rows come with the trim search.
+   * - DR40
+     - Halving one input device gives well over 100 mV of offset, and only the light-load row of the top level moves with it.
+     - medium
+     - Plant input_pair_halved on the sense-side device in both views, failing the untrimmed systematic offset row at the comparator.
+     - The patches of the compact and folded layouts do so, and the offset search then leaves its range of +/-96 mV. On the first comparator in the configuration the fault still fails lvs.
+   * - DR41
+     - The counter's reset state decodes to P[0], so comparator 0 is never stopped in reset and its first calibration bit comes from a stale decision.
+     - medium
+     - Gate the decode with the synchronised release, so every P[k] is low in reset.
+     - The phasegen bench (open:cell:phasegen). Not built yet.
