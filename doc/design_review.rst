@@ -296,7 +296,7 @@ The first comparator landed, and runs of it and three probes on the kit raised t
    * - DR35
      - A plain Johnson counter of four flops can run a second cycle of illegal states forever.
      - high
-     - One flop takes q1 OR (q0 AND q2), which returns to the legal cycle within five clocks from every state.
+     - Flop 2 takes q1 OR (q0 AND q2), which returns to the legal cycle within five clocks from every state.
      - The phasegen bench from all sixteen states (open:cell:phasegen). Not built yet.
    * - DR36
      - The extracted comparator bench takes several times its schematic time, and the top level would take far longer.
@@ -317,7 +317,7 @@ The first comparator landed, and runs of it and three probes on the kit raised t
      - A 5-bit trim in 3 mV steps leaves too little range for the StrongARM's untrimmed sigma.
      - medium
      - A 6-bit trim in 2 mV steps, holding 4.5 sigma and three steps at each end up to 12.7 mV of sigma.
-     - The bank falls short at ss_hot, with 1.20 mV steps and +40.0 / -35.4 mV of range on the schematic. The untrimmed sigma on 30 schematic samples at tt is 7.52 mV. The trimmed rows come with the trim search.
+     - The bank falls short at ss_hot, its weakest corner, with +40.0 / -35.4 mV of range on the schematic. The untrimmed sigma on 30 schematic samples at tt is 7.52 mV. The trimmed rows come with the trim search.
    * - DR40
      - Halving one input device gives well over 100 mV of offset, and only the light-load row of the top level moves with it.
      - medium
