@@ -263,6 +263,11 @@ Findings on the built comparator
      - medium
      - A ground jumper inside each side of the ring from the stops and the logic to the second stage's ground rails.
      - In the extracted cell, the logic and the stops sit 24 Ohm to 39 Ohm from the VSS port. The ground jumpers took 23 ps off each edge at ss_hot on the first cell's sizes.
+   * - B6
+     - The delay row needs the testbench's fast clock edge at the pin, and a small kit buffer there fails it at ss_hot.
+     - high
+     - The phase generator drives each clock pin as fast.
+     - The phase generator, not built yet.
 
 Energy, area and the cold crossing
 ----------------------------------

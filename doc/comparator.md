@@ -6,7 +6,7 @@ The comparator decides, once per frame in its slot, whether the sensed output is
 
 | port | direction | description |
 |---|---|---|
-| clock | input | P[k]: evaluation while high (one 1.25 ns slot in each 10 ns frame), reset while low, full swing on VIN |
+| clock | input | P[k]: evaluation while high (one 1.25 ns slot in each 10 ns frame), reset while low, full swing on VIN, rising within 50 ps at the pin, the edge that the delay row assumes |
 | vref | input | VREF, 0.9 V |
 | sense | input | the sense node VS |
 | decision | output | held decision, high means the segment must be on, that is sense below vref; it changes only in an evaluation that resolves |
@@ -119,6 +119,8 @@ The ramp uses ideal sources. In a first try through the bench's networks, on an 
 | vin_current_ua | 65.0 | 56.3 | 81.4 | |
 | offset_mv, no mismatch | -0.70 | -0.52 | -0.89 | -2 to +2 mV, met |
 | offset sigma (mean), 100 samples | 3.18 (-1.08) | 3.45 (-0.91) | | 5 mV at tt met; 3 mV missed at tt and ss_hot |
+
+Every figure here is taken with the clock edge that the ports table asks for, straight on the clock pin. A slower edge lengthens the delay, and at ss_hot a clock from a small kit buffer fails the 1 mV row, so the phase generator must drive each clock pin this fast.
 
 The cell measures 1,705 um2 (comparator.area_um2), and its wiring adds 183 fF (comparator.wiring_fF).
 
