@@ -120,7 +120,7 @@ The ramp uses ideal sources. In a first try through the bench's networks, on an 
 | offset_mv, no mismatch | -0.70 | -0.52 | -0.89 | -2 to +2 mV, met |
 | offset sigma (mean), 100 samples | 3.18 (-1.08) | 3.45 (-0.91) | | 5 mV at tt met; 3 mV missed at tt and ss_hot |
 
-Every figure here is taken with the clock edge that the ports table asks for, straight on the clock pin. A slower edge lengthens the delay, and at ss_hot a clock from a small kit buffer fails the 1 mV row, so the phase generator must drive each clock pin this fast.
+Every figure in the table is taken with the clock edge that the ports table asks for, straight on the clock pin. A slower edge lengthens the delay, and at ss_hot a clock from a small kit buffer fails the 1 mV row, so the phase generator must drive each clock pin this fast.
 
 The cell measures 1,705 um2 (comparator.area_um2), and its wiring adds 183 fF (comparator.wiring_fF).
 
